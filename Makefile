@@ -12,7 +12,7 @@ CONFIG = signoff/binharv.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist sim tt test signoff clean
+.PHONY: all netlist sim tt test signoff check clean
 
 all: netlist
 
@@ -38,6 +38,9 @@ test:
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# WHAT CI RUNS
+check: test signoff
 
 clean:
 	rm -rf build
