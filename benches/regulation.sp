@@ -4,7 +4,7 @@ Binharv regulation at the applied trim code
 .param code={trim}
 
 * Starting guesses for the source and the rectified node, refined by the runs themselves.
-.param emf_per_vpp=0.5 vrect_per_vpp=0.38
+.param emf_per_vpp=0.227 vrect_per_vpp=0.33
 
 .include spice/bh_reg.spice
 .include spice/binharv.spice

@@ -12,7 +12,7 @@
 .csparam p_vstart={vstart}
 
 * SOURCE AND PIN AMMETERS
-xant antp antn antenna amp={emf}
+xant antp antn antenna emf_pp={emf}
 vpinp antp rfp 0
 vpinn antn rfn 0
 

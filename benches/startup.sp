@@ -2,7 +2,7 @@ Binharv start-up and reset from a ramped rectified node
 .param range12=1 code=8
 .param iload={range12 > 0.5 ? 40e-6 : 20e-6}
 .param profile=0
-.param tstop={profile > 1.5 ? 60u : (profile > 0.5 ? 40u : 15u)}
+.param tstop={profile > 1.5 ? 230u : (profile > 0.5 ? 40u : 15u)}
 .csparam p_range12={range12}
 .csparam p_profile={profile}
 .csparam p_tstop={tstop}
@@ -11,10 +11,10 @@ Binharv start-up and reset from a ramped rectified node
 
 * SUPPLY PROFILES
 * 0: 0 to vdd in 2 us. 1: a slow approach that stalls at 0.95 V for 20 us. 2: the 2 us ramp, then a
-* fade from 15 us to 55 us down to 0.85 V.
+* slow fade from 15 us to 215 us down to 0.85 V, as a tag moving away from the reader.
 .param level1={profile > 0.5 && profile < 1.5 ? 0.95 : vdd}
 .param hold={profile > 1.5 ? 15u : (profile > 0.5 ? 22u : 3u)}
-.param turn={profile > 1.5 ? 55u : (profile > 0.5 ? 24u : 4u)}
+.param turn={profile > 1.5 ? 215u : (profile > 0.5 ? 24u : 4u)}
 .param level2={profile > 1.5 ? 0.85 : vdd}
 vramp source 0 pwl(0 0 2u {level1} {hold} {level1} {turn} {level2})
 rsource source vrect 2k
@@ -76,7 +76,7 @@ if p_profile > 1.5
 end
 
 * RESET
-let released = v(rst_n) gt 0.5*v(vout)
+let released = (v(rst_n) gt 0.5*v(vout)) * (v(vout) gt 0.3)
 if vecmax(released) < 0.5
   echo "error: rst_n never released"
   quit 1

@@ -1,0 +1,74 @@
+* Binharv regulator loop gain, opened at fb between the divider and the amplifier
+.param iload=40e-6 range12=1 rsrc=34k
+
+* RECTIFIER AND STORAGE
+* The source is corrected after the first operating point so that vrect sits at vdd under load.
+vvdd nvdd 0 {vdd}
+vsup src 0 {vdd + rsrc*(iload + 8e-6)}
+rsrc src vrect {rsrc}
+xcstore vrect 0 bh_cstore
+
+* STATIC PINS
+rrangehi range vrect {range12 > 0.5 ? 10k : 1e12}
+rrangelo range 0 {range12 > 0.5 ? 1e12 : 10k}
+rtrim3 trim3 vrect 10k
+rtrim2 trim2 0 10k
+rtrim1 trim1 0 10k
+rtrim0 trim0 0 10k
+
+* REGULATOR
+xvref vrect 0 trim3 trim2 trim1 trim0 vref nbias bh_vref
+xota vrect 0 fbamp vref gate nbias bh_ota
+xpass vrect 0 gate vout fb vref nbias bh_pass
+xdiv vout 0 range fb fpor bh_div
+xcout vout 0 bh_cout
+xpor vrect vout 0 vref fpor nbias rst_n bh_por
+
+* LOOP BREAK
+vinj fbamp fb dc 0 ac 1
+iinj 0 fb dc 0 ac 0
+
+* LOAD
+iload vout 0 {iload}
+cload vout 0 10p
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+let vrect_error = v(nvdd) - v(vrect)
+alter vsup dc = v(src) + vrect_error
+op
+let vrect_error = v(nvdd) - v(vrect)
+alter vsup dc = v(src) + vrect_error
+op
+let vrect_v = v(vrect)
+let vout_v = v(vout)
+let gate_v = v(gate)
+print vrect_v vout_v gate_v
+
+* VOLTAGE INJECTION
+ac dec 20 1 100meg
+let voltage_ratio = -v(fb)/v(fbamp)
+set voltage_plot = $curplot
+
+* CURRENT INJECTION
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 100meg
+let amplifier_current = -i(vinj)
+let current_ratio = (1 - amplifier_current)/amplifier_current
+
+* MIDDLEBROOK COMBINATION
+let loop_gain = ({$voltage_plot}.voltage_ratio*current_ratio - 1)/({$voltage_plot}.voltage_ratio + current_ratio + 2)
+let loop_db = db(loop_gain)
+let loop_phase = 180*cph(loop_gain)/pi
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac crossover_phase_deg find loop_phase at=ugf_hz
+let pm_deg = 180 + crossover_phase_deg
+let dc_gain_db = loop_db[0]
+print pm_deg dc_gain_db
+.endc
+
+.end
