@@ -2,8 +2,6 @@ Binharv whole front end at mid-scale trim
 .param vin_pp=4.2 iload=40e-6 range12=1
 .param code=8
 
-* Starting guesses for the source and the rectified node, refined by the runs themselves.
-.param emf_per_vpp=0.227 vrect_per_vpp=0.33
 
 .include spice/bh_reg.spice
 .include spice/binharv.spice

@@ -6,6 +6,10 @@
 vvdd nvdd 0 {vdd}
 vsup src 0 {vdd + rsrc*(iload + 8e-6)}
 rsrc src vrect {rsrc}
+
+* Newton fails from an unpowered vrect, and ngspice then falls back on a 10 us transient from zero,
+* which ends inside the start-up overshoot. Starting vrect where the corrected source puts it avoids that.
+.nodeset v(vrect)={vdd} v(vout)={range12 > 0.5 ? 1.2 : 1.0} v(rst_n)={range12 > 0.5 ? 1.2 : 1.0}
 xcstore vrect 0 bh_cstore
 
 * STATIC PINS

@@ -1,6 +1,8 @@
 Rectifier bench: bh_rect and bh_cstore from the antenna at a forced load
 
 .param vin_pp=4.2 iload=48e-6
+
+* FIRST DRIVE AND START, FITTED AT TT
 .param emf_pp={vin_pp/(7.3-0.7*vin_pp)} vstart={0.34*vin_pp-0.2}
 
 .include $ROOT/benches/antenna.inc
@@ -61,6 +63,9 @@ while runs < 4 & settled = 0 & failed = 0
   * A reset drops the save list.
   save v(rfp) v(rfn) v(vrect) i(vprobep) i(vproben) v(target) v(loadset)
   save @n.xrect.xm1.nsg13_hv_nmos[ids] @n.xrect.xm2.nsg13_hv_nmos[ids] @n.xrect.xm6.nsg13_hv_nmos[ids]
+
+  * Keep the 20 ps step limit. Finer steps let the isolbox sidewall charge, which
+  * steps at 0.35 V forward, stop more runs while the pins build up.
   tran 20p $&t300 0 20p
 
   * SENTINELS FOR FAILED MEASURES

@@ -3,8 +3,6 @@ Binharv regulation at the applied trim code
 .param trim=8
 .param code={trim}
 
-* Starting guesses for the source and the rectified node, refined by the runs themselves.
-.param emf_per_vpp=0.227 vrect_per_vpp=0.33
 
 .include spice/bh_reg.spice
 .include spice/binharv.spice

@@ -2,8 +2,8 @@
 
 .param fcar=915e6
 .param tau_store=1.7u
-.param emf={emf_per_vpp*vin_pp}
-.param vstart={vrect_per_vpp*vin_pp}
+.param emf={vin_pp/(7.3 - 0.7*vin_pp)}
+.param vstart={0.33*vin_pp - 0.19}
 .csparam p_fcar={fcar}
 .csparam p_vin_pp={vin_pp}
 .csparam p_range12={range12}
@@ -45,128 +45,160 @@ cload vout 0 10p
 
 .control
 set num_threads=1
-save v(vrect) v(vout) v(rfp) v(rfn) i(vpinp) i(vpinn) i(vload)
 
 let period = 1/p_fcar
 let tstop = 300*period
-let tstart = 199*period
 let tstep = period/64
-let tmax = period/50
+let tmax = period/40
 let target = p_vin_pp
+let t20 = 20*period
+let t30 = 30*period
+let t150 = 150*period
+let t200 = 200*period
+let t201 = 201*period
+let t250 = 250*period
+let t299 = 299*period
+let t300 = tstop
+
+* STATE OF THE CORRECTION
+* Every vector of the loop is made here, in the constant plot, so that each run's plot updates it.
 let emf = p_emf
 let vstart = p_vstart
-* Every vector of the loops is made here, in the constant plot, so that each run's plot updates it.
+let tau = p_tau
+let pp_per_volt = 1.5
+let volt_per_pp = 0.4
 let runs = 0
-let converged = 0
-let calibration = 0
+let settled = 0
 let seen_pp = 0
-let amp_error = 0
+let residual_mv = 0
+let vfinal = 0
+let vfinal_last = 0
+let pp_final = 0
+let pp_final_last = 0
+let emf_last = 0
+let early = 0
+let block_a = 0
+let block_b = 0
+let block_c = 0
+let max_b = 0
+let min_b = 0
+let max_c = 0
+let min_c = 0
+let slope = 0
+let ratio = 0
+let emf_next = 0
+let pp_slope = 0
+let vp_slope = 0
+let pp_per_emf = 0
+let vout_v = 0
 let first_cycle = 0
 let last_cycle = 0
-let vout_mean = 0
-let slope = 0
-let start_prev = 0
-let slope_prev = 0
-let gain = 0
-let iteration = 0
-let tau = p_tau
-let tau_us = 0
-let residual = 1
-let next = 0
-let step = 0
-let tmid = 250*period
-let tshort = 40*period
-let tshort_start = 20*period
 
-* AMPLITUDE
-* A short run sets the source so that the pins see vin_pp; the pins hardly depend on vrect.
-while calibration < 3
-  alterparam emf = $&emf
-  alterparam vstart = $&vstart
-  reset
-  tran $&tstep $&tshort $&tshort_start $&tmax
-  let vdiff = v(rfp) - v(rfn)
-  let seen_pp = vecmax(vdiff) - vecmin(vdiff)
-  let amp_error = seen_pp/target - 1
-  let calibration = calibration + 1
-  echo "calibration $&calibration: emf $&emf V, pins $&seen_pp Vpp"
-  if abs(amp_error) < 0.003
-    break
-  end
-  let emf = emf/(1 + amp_error)
-end
-
-* START OF VRECT
-* The storage time constant is far longer than the run. The slope over the last 100 cycles is linear in
-* the start value, so a secant on it finds the steady start; the first step is clamped because the time
-* constant is only known once two runs exist.
+* DRIVE AND START CORRECTION
+* The storage time constant is far longer than the run. Three blocks of 50 cycles give the slope left at
+* the end and, while vrect still moves, the time constant itself. The start is moved by what vrect still
+* had to travel after the pins built up, and the drive by secant, since the pins grow less than in
+* proportion to it.
 while runs < 4
   alterparam emf = $&emf
   alterparam vstart = $&vstart
   reset
-  tran $&tstep $&tstop $&tstart $&tmax
+  save v(vrect) v(vout) v(rfp) v(rfn) i(vpinp) i(vpinn) i(vload)
+  tran $&tstep $&tstop 0 $&tmax
   let runs = runs + 1
+
+  * A failed measure keeps its old value, so each one starts from a value it cannot return.
+  let early = -1
+  let block_a = -1
+  let block_b = -1
+  let block_c = -1
+  let first_cycle = -1
+  let last_cycle = -1
+  let vout_v = -1
+  let max_b = -1e3
+  let min_b = 1e3
+  let max_c = -1e3
+  let min_c = 1e3
+  meas tran early avg v(vrect) from=$&t20 to=$&t30
+  meas tran block_a avg v(vrect) from=$&t150 to=$&t200
+  meas tran block_b avg v(vrect) from=$&t200 to=$&t250
+  meas tran block_c avg v(vrect) from=$&t250 to=$&t300
   let vdiff = v(rfp) - v(rfn)
-  let seen_pp = vecmax(vdiff) - vecmin(vdiff)
-  linearize v(vrect) v(vout)
-  let last = length(v(vrect)) - 1
-  let first_cycle = mean(v(vrect)[last-6400,last-6337])
-  let last_cycle = mean(v(vrect)[last-63,last])
-  let vout_mean = mean(v(vout)[last-6400,last])
-  setplot previous
-  let slope = (last_cycle - first_cycle)/(99*period)
-  if runs > 1
-    let gain = (slope_prev - slope)/(vstart - start_prev)
-    if gain > 0
-      let tau = p_tau
-      let iteration = 0
-      while iteration < 30
-        let tau = exp(-tmid/tau)/gain
-        let iteration = iteration + 1
+  meas tran max_b max vdiff from=$&t200 to=$&t250
+  meas tran min_b min vdiff from=$&t200 to=$&t250
+  meas tran max_c max vdiff from=$&t250 to=$&t300
+  meas tran min_c min vdiff from=$&t250 to=$&t300
+  meas tran first_cycle avg v(vrect) from=$&t200 to=$&t201
+  meas tran last_cycle avg v(vrect) from=$&t299 to=$&t300
+  meas tran vout_v avg v(vout) from=$&t200 to=$&t300
+
+  if early < 0 | block_a < 0 | block_b < 0 | block_c < 0 | first_cycle < 0 | last_cycle < 0 | vout_v < 0
+    echo "error: a steady-state measure failed in run $&runs"
+    quit 1
+  end
+  if max_b < -1e2 | max_c < -1e2 | min_b > 1e2 | min_c > 1e2
+    echo "error: a pin amplitude measure failed in run $&runs"
+    quit 1
+  end
+  let seen_pp = max(max_b, max_c) - min(min_b, min_c)
+  let slope = (block_c - block_b)/(50*period)
+  let vfinal = block_c + slope*tau
+  let ratio = (block_c - block_b)/(block_b - block_a + 1e-12)
+  if ratio > 0 & ratio < 0.95 & abs(block_b - block_a) > 0.3m
+    let tau = 50*period/ln(1/ratio)
+    let vfinal = block_c + (block_c - block_b)*ratio/(1 - ratio)
+  end
+  let residual_mv = 1e3*abs(slope)*tau
+
+  let pp_c = max_c - min_c
+  let pp_b = max_b - min_b
+  if abs(block_c - block_b) > 1m
+    let pp_slope = (pp_c - pp_b)/(block_c - block_b)
+    if pp_slope > 0 & pp_slope < 5
+      let pp_per_volt = pp_slope
+    end
+  end
+  let pp_final = pp_c + pp_per_volt*(vfinal - block_c)
+  let tau_us = tau*1e6
+  echo "run $&runs: emf $&emf V, pins $&seen_pp Vpp, vrect start $&vstart V, end $&block_c V, tau $&tau_us us, residual $&residual_mv mV"
+
+  if abs(seen_pp/target - 1) < 0.01 & residual_mv < 2
+    let settled = 1
+    break
+  end
+
+  let emf_next = emf*target/pp_final
+  if runs > 1 & abs(pp_final - pp_final_last) > 5m
+    let vp_slope = (vfinal - vfinal_last)/(pp_final - pp_final_last)
+    if vp_slope > 0.1 & vp_slope < 1
+      let volt_per_pp = vp_slope
+    end
+    if abs(emf - emf_last) > 1u
+      let pp_per_emf = (pp_final - pp_final_last)/(emf - emf_last)
+      if pp_per_emf > 0.5 & pp_per_emf < 20
+        let emf_next = emf + (target - pp_final)/pp_per_emf
       end
     end
   end
-  let residual = abs(slope)*tau
-  let amp_error = seen_pp/target - 1
-  let tau_us = tau*1e6
-  echo "run $&runs: pins $&seen_pp Vpp, vrect start $&vstart V, end $&last_cycle V, tau $&tau_us us, residual $&residual V"
-  if abs(amp_error) < 0.01 and residual < 2m
-    let converged = 1
-    break
-  end
-  if runs > 1 and abs(slope - slope_prev) > 1
-    let step = -slope*(vstart - start_prev)/(slope - slope_prev)
-  else
-    let step = last_cycle - vstart + slope*p_tau
-  end
-  if step > 0.25
-    let step = 0.25
-  end
-  if step < -0.25
-    let step = -0.25
-  end
-  let next = vstart + step
-  let start_prev = vstart
-  let slope_prev = slope
-  let vstart = next
-  if abs(amp_error) > 0.005
-    let emf = emf/(1 + amp_error)
-  end
+  let vfinal_last = vfinal
+  let pp_final_last = pp_final
+  let emf_last = emf
+  let vstart = vstart + vfinal - early + volt_per_pp*(target - pp_final)
+  let emf = emf_next
 end
 
-if converged < 1
-  echo "error: no steady state after $&runs runs, residual $&residual V, pins $&seen_pp Vpp"
+if settled < 1
+  echo "error: no steady state after $&runs runs, residual $&residual_mv mV, pins $&seen_pp Vpp"
   quit 1
 end
 
 * FIGURES
-let vout_v = vout_mean
-let drift_mv = abs(last_cycle - first_cycle)*100/99*1000
+let drift_mv = abs(last_cycle - first_cycle)*1e3
 let vout_nominal = 1.0 + 0.2*(p_range12 gt 0.5)
 let error_pct = abs(vout_v/vout_nominal - 1)*100
-let residual_mv = residual*1000
+let vrect_v = (block_b + block_c)/2
 echo "vout_v = $&vout_v"
-echo "vrect_v = $&last_cycle"
+echo "vrect_v = $&vrect_v"
 echo "vrect_drift_mv = $&drift_mv"
 echo "vout_error_pct = $&error_pct"
 echo "vin_pp_seen = $&seen_pp"

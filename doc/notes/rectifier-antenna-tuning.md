@@ -1,0 +1,12 @@
+# Antenna network detuned by a cell change
+
+The matching inductor was first set to 190 nH for the 158 fF the pins showed with
+M4 and M8 drawn in 24 fingers. Redrawing them in 12 fingers cut the input
+capacitance to 137 fF, and with 190 nH the bench needed 12% more drive to reach
+4.2 Vpp at slow_cold. We retuned the inductor to 220 nH.
+
+The wider-diode attempt showed the limit of this. With 240 um diodes the input
+capacitance rose to 227 fF, and with the inductor left at 220 nH the pins reached
+only 1.9 Vpp, which the drive search could not recover from in three corrections.
+The inductor must be retuned whenever the rectifier's input capacitance moves by
+more than about 10%.
