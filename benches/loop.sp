@@ -6,10 +6,6 @@
 vvdd nvdd 0 {vdd}
 vsup src 0 {vdd + rsrc*(iload + 8e-6)}
 rsrc src vrect {rsrc}
-
-* Newton fails from an unpowered vrect, and ngspice then falls back on a 10 us transient from zero,
-* which ends inside the start-up overshoot. Starting vrect where the corrected source puts it avoids that.
-.nodeset v(vrect)={vdd} v(vout)={range12 > 0.5 ? 1.2 : 1.0} v(rst_n)={range12 > 0.5 ? 1.2 : 1.0}
 xcstore vrect 0 bh_cstore
 
 * STATIC PINS
@@ -40,6 +36,9 @@ cload vout 0 10p
 set num_threads=1
 
 * OPERATING POINT
+* Newton often fails on the reset latch, and ngspice then takes the end of a power-up transient from
+* zero. Its default 10 us ends inside the no-load start-up overshoot, so the transient is made 100 us.
+optran 1 1 1 100n 100u 0
 op
 let vrect_error = v(nvdd) - v(vrect)
 alter vsup dc = v(src) + vrect_error

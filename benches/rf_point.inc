@@ -2,8 +2,10 @@
 
 .param fcar=915e6
 .param tau_store=1.7u
-.param emf={vin_pp/(7.3 - 0.7*vin_pp)}
-.param vstart={0.33*vin_pp - 0.19}
+
+* Starting drive and vrect, fitted to points that converged at tt. The runs refine both.
+.param emf={0.986 + 0.434*(vin_pp - 4.2) - 0.06*(vin_pp - 4.2)*(vin_pp - 4.2)}
+.param vstart={1.235 + 0.399*(vin_pp - 4.2) + 0.078*(vin_pp - 4.2)*(vin_pp - 4.2)}
 .csparam p_fcar={fcar}
 .csparam p_vin_pp={vin_pp}
 .csparam p_range12={range12}
@@ -90,7 +92,7 @@ let emf_next = 0
 let pp_slope = 0
 let vp_slope = 0
 let pp_per_emf = 0
-let vout_v = 0
+let vout_mean = 0
 let first_cycle = 0
 let last_cycle = 0
 
@@ -114,7 +116,7 @@ while runs < 4
   let block_c = -1
   let first_cycle = -1
   let last_cycle = -1
-  let vout_v = -1
+  let vout_mean = -1
   let max_b = -1e3
   let min_b = 1e3
   let max_c = -1e3
@@ -130,9 +132,9 @@ while runs < 4
   meas tran min_c min vdiff from=$&t250 to=$&t300
   meas tran first_cycle avg v(vrect) from=$&t200 to=$&t201
   meas tran last_cycle avg v(vrect) from=$&t299 to=$&t300
-  meas tran vout_v avg v(vout) from=$&t200 to=$&t300
+  meas tran vout_mean avg v(vout) from=$&t200 to=$&t300
 
-  if early < 0 | block_a < 0 | block_b < 0 | block_c < 0 | first_cycle < 0 | last_cycle < 0 | vout_v < 0
+  if early < 0 | block_a < 0 | block_b < 0 | block_c < 0 | first_cycle < 0 | last_cycle < 0 | vout_mean < 0
     echo "error: a steady-state measure failed in run $&runs"
     quit 1
   end
@@ -141,7 +143,7 @@ while runs < 4
     quit 1
   end
   let seen_pp = max(max_b, max_c) - min(min_b, min_c)
-  let slope = (block_c - block_b)/(50*period)
+  let slope = (block_c - block_a)/(100*period)
   let vfinal = block_c + slope*tau
   let ratio = (block_c - block_b)/(block_b - block_a + 1e-12)
   if ratio > 0 & ratio < 0.95 & abs(block_b - block_a) > 0.3m
@@ -195,6 +197,7 @@ end
 * FIGURES
 let drift_mv = abs(last_cycle - first_cycle)*1e3
 let vout_nominal = 1.0 + 0.2*(p_range12 gt 0.5)
+let vout_v = vout_mean
 let error_pct = abs(vout_v/vout_nominal - 1)*100
 let vrect_v = (block_b + block_c)/2
 echo "vout_v = $&vout_v"
