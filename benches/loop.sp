@@ -36,9 +36,10 @@ cload vout 0 10p
 set num_threads=1
 
 * OPERATING POINT
-* Newton often fails on the reset latch, and ngspice then takes the end of a power-up transient from
-* zero. Its default 10 us ends inside the no-load start-up overshoot, so the transient is made 100 us.
-optran 1 1 1 100n 100u 0
+* Newton fails in the 1.0 V range at no load, on the reset block's Schmitt inverter that runs from vout,
+* and ngspice then takes the end of a power-up transient from zero instead. Its default of 10 us ends
+* inside the start-up overshoot, and its 100 ns first step fails in some mismatch samples.
+optran 1 1 1 10n 100u 0
 op
 let vrect_error = v(nvdd) - v(vrect)
 alter vsup dc = v(src) + vrect_error
@@ -49,7 +50,14 @@ op
 let vrect_v = v(vrect)
 let vout_v = v(vout)
 let gate_v = v(gate)
-print vrect_v vout_v gate_v
+let balance_mv = 1000*(v(fb) - v(vref))
+print vrect_v vout_v gate_v balance_mv
+
+* An operating point out of regulation would give a loop gain of no meaning.
+if abs(balance_mv) > 10
+  echo "error: fb is not at vref at the operating point"
+  quit 1
+end
 
 * VOLTAGE INJECTION
 ac dec 20 1 100meg
