@@ -1,7 +1,9 @@
 * RF steady-state point of the whole front end, shared by the function and regulation benches
 
 .param fcar=915e6
-.param tau_store=1.7u
+* Storage time constant until a run measures its own: the largest that converged points have shown
+* at any corner was 1.03 us.
+.param tau_store=1.1u
 
 * Starting drive and vrect, fitted to points that converged at tt. The runs refine both.
 .param emf={0.986 + 0.434*(vin_pp - 4.2) - 0.06*(vin_pp - 4.2)*(vin_pp - 4.2)}
@@ -25,8 +27,10 @@ xdut rfp rfn vrect vout 0 range trim3 trim2 trim1 trim0 rst_n binharv
 .include benches/straps.inc
 
 * LOAD
+* The load current follows the output down below 0.5 V, as a tag's logic does, so a collapsed output is
+* not pulled below ground.
 vload vout vout_load 0
-iload vout_load 0 {iload}
+bload vout_load 0 i={iload}*min(max(v(vout_load),0)/0.5,1)
 cload vout 0 10p
 
 .ic v(vrect)={vstart}
@@ -102,7 +106,7 @@ while runs < 4
   let block_c = -1
   let first_cycle = -1
   let last_cycle = -1
-  let vout_mean = -1
+  let vout_mean = -1e3
   let max_b = -1e3
   let min_b = 1e3
   let max_c = -1e3
@@ -120,7 +124,7 @@ while runs < 4
   meas tran last_cycle avg v(vrect) from=$&t299 to=$&t300
   meas tran vout_mean avg v(vout) from=$&t200 to=$&t300
 
-  if early < 0 | block_a < 0 | block_b < 0 | block_c < 0 | first_cycle < 0 | last_cycle < 0 | vout_mean < 0
+  if early < 0 | block_a < 0 | block_b < 0 | block_c < 0 | first_cycle < 0 | last_cycle < 0 | vout_mean < -1e2
     echo "error: a steady-state measure failed in run $&runs"
     quit 1
   end

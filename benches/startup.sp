@@ -2,6 +2,7 @@ Binharv start-up and reset from a ramped rectified node
 .param range12=1 code=8
 .param iload={range12 > 0.5 ? 40e-6 : 20e-6}
 .param profile=0
+.param supply={vdd}
 .param tstop={profile > 1.5 ? 230u : (profile > 0.5 ? 40u : 15u)}
 .csparam p_range12={range12}
 .csparam p_profile={profile}
@@ -12,10 +13,10 @@ Binharv start-up and reset from a ramped rectified node
 * SUPPLY PROFILES
 * 0: 0 to vdd in 2 us. 1: a slow approach that stalls at 0.95 V for 20 us. 2: the 2 us ramp, then a
 * slow fade from 15 us to 215 us down to 0.85 V, as a tag moving away from the reader.
-.param level1={profile > 0.5 && profile < 1.5 ? 0.95 : vdd}
+.param level1={profile > 0.5 && profile < 1.5 ? 0.95 : supply}
 .param hold={profile > 1.5 ? 15u : (profile > 0.5 ? 22u : 3u)}
 .param turn={profile > 1.5 ? 215u : (profile > 0.5 ? 24u : 4u)}
-.param level2={profile > 1.5 ? 0.85 : vdd}
+.param level2={profile > 1.5 ? 0.85 : supply}
 vramp source 0 pwl(0 0 2u {level1} {hold} {level1} {turn} {level2})
 rsource source vrect 2k
 xcstore vrect 0 bh_cstore

@@ -26,39 +26,45 @@ eased. The last column says which bench or row covers the case and whether it ha
        and 0.90 V at 3.6 Vpp, against needs of 1.23 V and 1.06 V.
      - Blocks vout_10 at slow_cold
      - Bodies of M3/M7 and M4/M8 on their port, short M2 and M3.
-     - Rectifier bench at slow_cold, 3.6 and 4.2 Vpp (run, figures in doc/notes).
+     - Rectifier bench at slow_cold, 3.6 and 4.2 Vpp (run). Still missed there, by 41 mV at 4.2 Vpp and
+       96 mV at 3.6 Vpp, with five sizings recorded in the rectifier notes. The slow_cold rows that need
+       the headroom stay pending.
    * - R3
      - One reset tap below fb cannot serve both ranges. A tap set for the 1.2 V range releases only
        above 97.5% in the 1.0 V range.
      - Blocks reset_release in one range
      - PMOS range switch across a segment between vout and fpor, so the string below fpor is the same
        in both ranges.
-     - startup bench at range12 0 and 1 (run at tt), reset_release_mismatch.
+     - startup bench at range12 0 and 1, reset_release and reset_release_mismatch (run by CI). The tap
+       was later moved to 94% with 2% hysteresis, after the fade case of S2.
    * - R4
      - Phase margin at no load. With a 2 uA tail, Cc of 10 pF and 40 pF on vout the margin is 34 degrees
        in the 1.2 V range and 11 degrees in the 1.0 V range.
      - Blocks phase_margin at 0 uA
      - 1 uA tail, 1.8 uA bleed from nbias, Cc near 20 pF.
-     - loop bench at 0 and 40 uA in both ranges (run at tt).
+     - loop bench at 0 and 40 uA in both ranges at every corner (run, 68 to 86 degrees).
    * - R5
      - Dropout at slow_cold. A pass device sized for 0.15 V carries only 28 uA from 0.10 V of headroom,
        the amplifier rails and the loop gain collapses.
      - Blocks phase_margin at slow_cold
      - Pass device for 0.08 V at 48 uA at slow_cold.
-     - loop bench at slow_cold, regulation at 3.6 Vpp (rows run by CI).
+     - loop bench at slow_cold (run, 73 degrees or more). Regulation at 3.6 Vpp at slow_cold is limited by
+       the rectifier (R2).
    * - R6
      - Start-up overshoot. Before nbias exists the gate follows vout through Cc and vout overshoots to
        1.34 to 1.50 V while the reset delay runs out.
      - Blocks reset_release
      - Gate pull-up towards vrect while fb is above vref, at least 1.5 Cc dVrect/dt.
-     - startup bench, reset_release and reset_release_no_load (run at tt).
+     - startup bench, reset_release and reset_release_no_load (run at every corner). The ramp still
+       overshoots before reset releases, most at fast_hot.
    * - R7
      - 300 cycles do not prove steady state, since the storage time constant is 1 to 1.7 us. vrect can
        still be 150 mV from its end point with a drift under 10 mV.
      - Risks every RF row
      - .ic on vrect alone, secant correction of that start until slope times time constant is under
        2 mV, residual printed, failure when it is not reached.
-     - function and regulation benches, which print residual_mv (run at tt).
+     - function and regulation benches, which print residual_mv and fail a point that does not settle
+       within four runs (run). The measured time constant is 0.5 to 1 us.
    * - R8
      - A comparator against the target cannot pick the nearer of two codes, so the trim residual is a
        whole step.
@@ -69,7 +75,8 @@ eased. The last column says which bench or row covers the case and whether it ha
      - Trimming the PTAT segment changes the reference drift by 0.24% per code between 27 and 85 C.
      - Risks vout_10 at fast_hot
      - The trim scales the whole reference, switches at the gnd end of the string.
-     - reference bench at codes 4, 8 and 12 (run at tt).
+     - reference bench at codes 4, 8 and 12 at every corner (run). The reference is current-mode, so the
+       trim scales it with no change of drift.
    * - R10
      - The trim pass and the measured run see different mismatch draws.
      - Risks every mismatch row after trim
@@ -79,25 +86,26 @@ eased. The last column says which bench or row covers the case and whether it ha
      - M1 conducts backwards if node X lags the carrier, costing 40 to 80 uW.
      - Risks efficiency
      - Short M2 and M3, Cx/gm2 well under 170 ps.
-     - Rectifier bench prints M1's reverse charge per cycle (run).
+     - Rectifier bench prints M1's reverse charge per cycle (run, 22.6 fC at tt). The mirror stack takes
+       37 uA at tt, far above the plan's 5% of the load, because a weaker stack loses vrect.
    * - R12
      - CI time was over-counted.
      - Minor
      - Per-point budget of 90 s, CI near 15 minutes.
-     - CI run time in the README.
+     - CI run time and the CPU time of one RF point in the README.
    * - S1
      - At slow_cold from RF-on with empty capacitors, the 1 uA tail alone must discharge Cc by 0.65 V,
        which takes 13 us against the 5 us settling limit.
      - Blocks model_settle on transistors
      - Gate pull-down of about 20 uA that acts only while fb is well below vref.
-     - startup_settle row on the startup bench (run at tt). The model, when built, must include Cc and
-       both gate paths.
+     - startup_settle row on the startup bench (run at every corner). The model, when built, must include
+       Cc and both gate paths.
    * - S2
      - A slow rise of vrect that stalls near 0.9 V starves the reference. The loop regulates to a low
        vref, fpor still sits above vref, and reset releases with vout 33% low.
      - Blocks reset_release in use
      - A headroom detector that does not depend on vref holds reset and restarts its delay.
-     - reset_slow_ramp and reset_fade rows on the startup bench (run at tt).
+     - reset_slow_ramp and reset_fade rows on the startup bench (run at every corner).
    * - S3
      - With the threshold at the target minus half a step, a search that clears a bit when vout is above
        ends one code low, with up to 1.5 steps of error.
