@@ -369,7 +369,7 @@ m=1
 }
 C {lab_pin.sym} 1420 120 0 0 {name=l101 lab=vout}
 C {lab_pin.sym} 1420 180 0 0 {name=l102 lab=middle}
-T {RC of 1.5 us at tt} 1450 90 0 0 0.25 0.25 {}
+T {RC of 1.8 us at tt} 1450 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1420 250 0 0 {name=R7
 w=0.5e-6
 l=255u
@@ -383,13 +383,13 @@ C {lab_pin.sym} 1420 220 0 0 {name=l103 lab=middle}
 C {lab_pin.sym} 1420 280 0 0 {name=l104 lab=delay}
 C {sg13g2_pr/cap_cmim.sym} 1420 450 0 0 {name=C2
 model=cap_cmim
-w=26u
-l=26u
+w=29u
+l=29u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1420 420 0 0 {name=l105 lab=delay}
 C {lab_pin.sym} 1420 480 0 0 {name=l106 lab=gnd}
-T {about 1 pF} 1450 390 0 0 0.25 0.25 {}
+T {about 1.3 pF, keeps 1.2 us at fast_hot} 1450 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 450 0 0 {name=M22
 l=0.45u
 w=1u
@@ -465,7 +465,7 @@ C {lab_pin.sym} 1980 550 0 0 {name=l128 lab=delay}
 C {lab_pin.sym} 2020 580 0 0 {name=l129 lab=gnd}
 C {lab_pin.sym} 2020 550 0 0 {name=l130 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 500 0 0 {name=M28
-l=0.45u
+l=2u
 w=0.5u
 ng=1
 m=1
@@ -476,7 +476,7 @@ C {lab_pin.sym} 2320 470 0 0 {name=l131 lab=pulldown}
 C {lab_pin.sym} 2280 500 0 0 {name=l132 lab=hold}
 C {lab_pin.sym} 2320 530 0 0 {name=l133 lab=vout}
 C {lab_pin.sym} 2320 500 0 0 {name=l134 lab=gnd}
-T {hysteresis feedback} 2340 440 0 0 0.25 0.25 {}
+T {long, weak feedback at the trip} 2340 440 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 100 0 0 {name=M29
 l=0.45u
 w=1u
