@@ -23,7 +23,7 @@ Cinput vref 0 50f
 
 * ONE UNIT COPY OF NBIAS
 Vunit unit 0 0.7
-xunit unit nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+xunit unit nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1
 
 * The core's zero-current state is also a DC solution, so the temperature sweeps start from the running one.
 .nodeset v(xref.pgate)={vdd-0.8} v(xref.ngate)=0.5

@@ -60,6 +60,8 @@ let tau = p_tau
 let pp_per_volt = 1.5
 let volt_per_pp = 0.4
 let runs = 0
+let retries = 0
+let held = 0
 let settled = 0
 let seen_pp = 0
 let residual_mv = 0
@@ -97,6 +99,20 @@ while runs < 4
   reset
   save v(vrect) v(vout) v(rfp) v(rfn) i(vpinp) i(vpinn) i(vload)
   tran $&tstep $&tstop 0 $&tmax
+
+  * When Newton fails on the reset latch, ngspice falls back on a power-up transient that drops the
+  * start of vrect. Such a run is repeated from a start 1 mV away, and is not counted as a correction.
+  let held = v(vrect)[0]
+  if abs(held - vstart) > 20m
+    let retries = retries + 1
+    echo "operating point lost the start of vrect ($&held V against $&vstart V), retry $&retries"
+    if retries > 2
+      echo "error: no operating point at the start of vrect after $&retries tries"
+      quit 1
+    end
+    let vstart = vstart + 1m
+    continue
+  end
   let runs = runs + 1
 
   * A failed measure keeps its old value, so each one starts from a value it cannot return.
