@@ -64,7 +64,7 @@ eased. The last column says which bench or row covers the case and whether it ha
      - .ic on vrect alone, secant correction of that start until slope times time constant is under
        2 mV, residual printed, failure when it is not reached.
      - function and regulation benches, which print residual_mv and fail a point that does not settle
-       within four runs (run). The measured time constant is 0.5 to 1 us.
+       within four runs (run). The measured time constant is 0.3 to 1 us.
    * - R8
      - A comparator against the target cannot pick the nearer of two codes, so the trim residual is a
        whole step.
