@@ -50,18 +50,17 @@ let vref_out = abs(v(xreg.vref) - vref_final) gt 0.01*vref_final
 let vref_settle_us = (vecmax(vref_out*index) + 1)*step*1e6
 
 * OUTPUT
-* The regulated value is taken at the end for the up ramps, and before the fade for profile 2.
-let regulated = mean(v(vout)[last-tail,last])
+* The regulated value is taken at the end for the up ramps, and before the fade for profile 2, whose
+* settling is judged only up to then.
+let reference_index = last
+let settle_limit = points
 if p_profile > 1.5
-  let regulated = mean(v(vout)[floor(14u/step)-tail,floor(14u/step)])
+  let reference_index = floor(14u/step)
+  let settle_limit = reference_index
 end
-let vout_out = abs(v(vout)/regulated - 1) gt 0.04
+let regulated = mean(v(vout)[reference_index-tail,reference_index])
+let vout_out = (abs(v(vout)/regulated - 1) gt 0.04) * (index lt settle_limit)
 let vout_settle_us = (vecmax(vout_out*index) + 1)*step*1e6
-if p_profile > 1.5
-  let vout_out = abs(v(vout)/regulated - 1) gt 0.04
-  let early = index lt floor(14u/step)
-  let vout_settle_us = (vecmax(vout_out*early*index) + 1)*step*1e6
-end
 
 * RESET
 let released = (v(rst_n) gt 0.5*v(vout)) * (v(vout) gt 0.3)

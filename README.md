@@ -105,7 +105,7 @@ Other figures from the same run and from the block benches:
   0.964 V at 3.6 Vpp and 28 uA (rectifier bench, doc/notes/rectifier-slow-cold.md). The slow_cold points
   miss the plan's headroom of 1.23 V and 1.06 V.
 - The reference gives 0.900 V at tt with a drift of 30 ppm/K, and 95 ppm/K at the extreme corners, with
-  1.24% trim steps (reference bench).
+  1.24% trim steps (`signoff sim signoff/binharv.toml reference --corner CORNER --samples 0`, schematic).
 
 ## Using it
 
