@@ -53,9 +53,15 @@ let gate_v = v(gate)
 let balance_mv = 1000*(v(fb) - v(vref))
 print vrect_v vout_v gate_v balance_mv
 
-* An operating point out of regulation would give a loop gain of no meaning.
+* An operating point out of regulation, or away from the corner's vdd, would give a loop gain of no
+* meaning.
 if abs(balance_mv) > 10
   echo "error: fb is not at vref at the operating point"
+  quit 1
+end
+let supply_error_mv = 1000*abs(v(nvdd) - vrect_v)
+if supply_error_mv > 10
+  echo "error: vrect is $&supply_error_mv mV away from the corner's vdd at the operating point"
   quit 1
 end
 
@@ -79,6 +85,13 @@ meas ac ugf_hz when loop_db=0 fall=1
 meas ac crossover_phase_deg find loop_phase at=ugf_hz
 let pm_deg = 180 + crossover_phase_deg
 let dc_gain_db = loop_db[0]
+
+* The loop has 49 to 58 dB at 1 Hz wherever it regulates. A point with far less is a wrong operating
+* point, for example a pass device in dropout, whose margin says nothing about the regulator.
+if dc_gain_db < 35
+  echo "error: loop gain at 1 Hz is $&dc_gain_db dB, so the operating point does not regulate"
+  quit 1
+end
 print pm_deg dc_gain_db
 .endc
 

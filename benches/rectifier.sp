@@ -47,6 +47,12 @@ let vfinal_last = 0
 let pp_final_last = 0
 let emf_last = 0
 
+* ISOLBOX JUNCTION
+* fcs of the p-well junction is set after every reset so that its sidewall charge does not step, as in
+* benches/rf_point.inc.
+let celsius = $temp
+let fcs_well = 0.52025 + 1.0575e-4*(celsius - 27) + 3.17e-7*(celsius - 27)*(celsius - 27)
+
 let runs = 0
 let settled = 0
 let failed = 0
@@ -59,13 +65,15 @@ while runs < 4 & settled = 0 & failed = 0
     alterparam vstart = $&vstart_now
     reset
   end
+  altermod xrect.xd1.xdpwdnw:dincaparea_mod fcs = $&fcs_well
+  altermod xrect.xd2.xdpwdnw:dincaparea_mod fcs = $&fcs_well
+  altermod xrect.xd3.xdpwdnw:dincaparea_mod fcs = $&fcs_well
+  altermod xrect.xd4.xdpwdnw:dincaparea_mod fcs = $&fcs_well
 
   * A reset drops the save list.
   save v(rfp) v(rfn) v(vrect) i(vprobep) i(vproben) v(target) v(loadset)
   save @n.xrect.xm1.nsg13_hv_nmos[ids] @n.xrect.xm2.nsg13_hv_nmos[ids] @n.xrect.xm6.nsg13_hv_nmos[ids]
 
-  * Keep the 20 ps step limit. Finer steps let the isolbox sidewall charge, which
-  * steps at 0.35 V forward, stop more runs while the pins build up.
   tran 20p $&t300 0 20p
 
   * SENTINELS FOR FAILED MEASURES

@@ -52,6 +52,14 @@ let t250 = 250*period
 let t299 = 299*period
 let t300 = tstop
 
+* ISOLBOX JUNCTION
+* ngspice-45 builds the sidewall charge of the isolbox p-well junction above fcs times its own potential
+* with the area's coefficients, so the charge steps there and Newton can find no root on the step. fcs is
+* set after every reset to the value at which no step is left, from DC sweeps of the junction charge at
+* -20, 27 and 85 C.
+let celsius = $temp
+let fcs_well = 0.52025 + 1.0575e-4*(celsius - 27) + 3.17e-7*(celsius - 27)*(celsius - 27)
+
 * STATE OF THE CORRECTION
 * Every vector of the loop is made here, in the constant plot, so that each run's plot updates it.
 let emf = p_emf
@@ -97,6 +105,10 @@ while runs < 4
   alterparam emf = $&emf
   alterparam vstart = $&vstart
   reset
+  altermod xdut.xrect.xd1.xdpwdnw:dincaparea_mod fcs = $&fcs_well
+  altermod xdut.xrect.xd2.xdpwdnw:dincaparea_mod fcs = $&fcs_well
+  altermod xdut.xrect.xd3.xdpwdnw:dincaparea_mod fcs = $&fcs_well
+  altermod xdut.xrect.xd4.xdpwdnw:dincaparea_mod fcs = $&fcs_well
   save v(vrect) v(vout) v(rfp) v(rfn) i(vpinp) i(vpinn) i(vload)
   tran $&tstep $&tstop 0 $&tmax
 
