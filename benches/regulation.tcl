@@ -75,11 +75,11 @@ proc trim::simulate {name deck} {
     } message]
     set text [trim::read_text $log]
     if {$status} {
-        trim::fail "$name: ngspice stopped ($message), see $log"
+        error "$name: ngspice stopped ($message), see $log"
     }
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\s*error\b|timestep too small|singular matrix|no convergence} $line]} {
-            trim::fail "$name: '[string trim $line]', see $log"
+            error "$name: '[string trim $line]', see $log"
         }
     }
     return $text
@@ -114,7 +114,9 @@ proc trim::table {} {
         [trim::expand benches/trim_table.inc] \
         ".param supply=$supply iload_trim=$load" \
         ".end"] "\n"]
-    set text [trim::simulate trim_table $deck]
+    if {[catch {trim::simulate trim_table $deck} text]} {
+        trim::fail $text
+    }
     set rows {}
     foreach line [split $text "\n"] {
         if {[regexp {^trim_point (\d+) (\S+)$} [string trim $line] -> code vout]} {
@@ -158,19 +160,29 @@ proc trim::search {} {
 }
 
 # RF POINT
+# ngspice can lose the operating point at one start of vrect and find it a millivolt away, so a run
+# that fails is repeated in a fresh process from a start moved by 1 mV, three times at most.
 proc trim::rf_point {code} {
     global env
-    set deck [join [list \
-        "Binharv regulation at the trimmed code" \
-        [trim::header ""] \
-        ".include $env(SIGNOFF_NETLIST)" \
-        ".param code=$code" \
-        [trim::expand spice/bh_reg.spice] \
-        [trim::expand spice/binharv.spice] \
-        [trim::expand benches/antenna.inc] \
-        [trim::expand benches/rf_point.inc] \
-        ".end"] "\n"]
-    trim::figures [trim::simulate rf_point $deck]
+    variable folder
+    for {set attempt 1} {$attempt <= 3} {incr attempt} {
+        set deck [join [list \
+            "Binharv regulation at the trimmed code" \
+            [trim::header ""] \
+            ".include $env(SIGNOFF_NETLIST)" \
+            ".param code=$code start_offset=[expr {1e-3 * ($attempt - 1)}]" \
+            [trim::expand spice/bh_reg.spice] \
+            [trim::expand spice/binharv.spice] \
+            [trim::expand benches/antenna.inc] \
+            [trim::expand benches/rf_point.inc] \
+            ".end"] "\n"]
+        if {![catch {trim::simulate rf_point_$attempt $deck} text]} {
+            file copy -force [file join $folder rf_point_$attempt.log] [file join $folder rf_point.log]
+            return [dict replace [trim::figures $text] rf_attempts $attempt]
+        }
+        puts stderr "regulation: attempt $attempt: $text"
+    }
+    trim::fail "no RF point in three attempts"
 }
 
 # MAIN
@@ -188,7 +200,8 @@ puts "trim_code = $code"
 puts "trim_vout_v = [dict get $search trim_vout_v]"
 
 set point [trim::rf_point $code]
-foreach name {vout_v vrect_v vrect_drift_mv vout_error_pct vin_pp_seen residual_mv rf_runs tau_us} {
+foreach name {vout_v vrect_v vrect_drift_mv vout_error_pct vin_pp_seen residual_mv rf_runs tau_us
+        rf_attempts} {
     if {![dict exists $point $name]} {
         trim::fail "the RF point printed no $name, see [file join $trim::folder rf_point.log]"
     }

@@ -5,9 +5,10 @@
 * at any corner was 1.03 us.
 .param tau_store=1.1u
 
-* Starting drive and vrect, fitted to points that converged at tt. The runs refine both.
+* Starting drive and vrect, fitted to points that converged at tt. The runs refine both. The includer
+* sets start_offset, which moves the first start by a few millivolts when a run is repeated.
 .param emf={0.986 + 0.434*(vin_pp - 4.2) - 0.06*(vin_pp - 4.2)*(vin_pp - 4.2)}
-.param vstart={1.235 + 0.399*(vin_pp - 4.2) + 0.078*(vin_pp - 4.2)*(vin_pp - 4.2)}
+.param vstart={1.235 + 0.399*(vin_pp - 4.2) + 0.078*(vin_pp - 4.2)*(vin_pp - 4.2) + start_offset}
 .csparam p_fcar={fcar}
 .csparam p_vin_pp={vin_pp}
 .csparam p_range12={range12}

@@ -50,9 +50,10 @@ while code < 16
   op
 
   * A point out of regulation, or one that ngspice reached by its transient fallback with the loop
-  * elsewhere, would give the search a wrong table.
+  * elsewhere, would give the search a wrong table. The bound leaves room for the input pair's offset
+  * in mismatch (7.4 mV in one sample at tt).
   let balance_mv = 1e3*(v(xdut.xreg.fb) - v(xdut.xreg.vref))
-  if abs(balance_mv) > 5
+  if abs(balance_mv) > 25
     echo "error: code $&code is out of regulation, fb - vref = $&balance_mv mV"
     quit 1
   end

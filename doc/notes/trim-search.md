@@ -1,0 +1,34 @@
+# Trim search on the transistor table
+
+The regulation bench trims every corner and mismatch sample before it measures. For each run it
+simulates the whole front end at 27 C with the corner's process, from a DC vrect of 1.7 V, in the
+1.2 V range at 40 uA, for all 16 codes. The trim pins are driven through the straps' 10 kOhm from
+sources that the control block sets for each code, so one parsed circuit serves the whole table. The
+table feeds the static model (model/bh_vout_code.sv), and the trim logic (rtl/bh_trim.sv) searches on
+it in Icarus against a tester comparator at the target plus half a nominal step, 1.2075 V. The code
+found is applied to the RF steady-state point at the corner's own temperature and supply, through
+the same straps as before.
+
+## Same mismatch draw in both runs
+
+Both decks hold one instance of binharv, take the sign-off's header and netlist unchanged (apart
+from the table's temperature) and use its seed, so ngspice draws the same mismatch in both. We
+checked one sample: tt, sample 1 of `signoff sim signoff/binharv.toml regulation --corner tt
+--samples 2 --at vin_pp=4.2 --at range12=1`. The table gave 1.20746 V at the chosen code 14. The RF
+deck of the same run, with its control block replaced by an operating point and vrect held at 1.7 V,
+gave 1.207459 V, so the two runs agree within 1 uV. A different draw would have moved vout by tens of
+millivolts, since code 8 of that sample sits 6.1% low.
+
+## Operating points of the table
+
+Every code needs dynamic gmin stepping before Newton converges. The bench refuses a code whose fb
+differs from vref by more than 25 mV, so a point reached out of regulation cannot enter the table. Our
+first bound of 5 mV stopped sample 2 at tt, whose input pair alone puts fb 7.4 mV below vref at every
+code while the loop regulates.
+
+## Repeated RF runs
+
+A steady-state run whose first operating point fails is repeated in a fresh ngspice process from a
+start of vrect 1 mV higher, at most three times, and the bench prints the attempt that gave the
+figures (rf_attempts). Any error in a run's log voids that attempt, including one that the deck's
+own retry would have survived.
