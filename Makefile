@@ -5,18 +5,24 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
+DRAWN = $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 
 CONFIG = signoff/binharv.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist sim tt test signoff check clean
+.PHONY: all netlist layout sim tt test signoff check clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 # XSCHEM NETLISTS
 build/netlist/%.spice: cells/%.sch
@@ -25,19 +31,27 @@ build/netlist/%.spice: cells/%.sch
 		-o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
+# MAGIC LAYOUTS
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)/$*
+	cd $(@D)/$* && LAYOUT_OUT=$(abspath $(@D)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(abspath $<) > $*.log 2>&1 < /dev/null
+	@test -s $@
+
 # ONE BENCH AT ONE CORNER
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # WHOLE CIRCUIT AT THE TYPICAL CORNER
-tt: netlist
+tt: netlist layout
 	signoff sim $(CONFIG) function --corner tt --samples 0
 
 test:
 	tclsh tests/all.tcl
 
-signoff: netlist
-	signoff run $(CONFIG)
+# Every configuration is run, and the first that fails stops the target after the others have run.
+signoff: netlist layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # WHAT CI RUNS
 check: test signoff
