@@ -6,6 +6,7 @@ export PDK = ihp-sg13g2
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 DRAWN = $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -37,6 +38,7 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D)/$* && LAYOUT_OUT=$(abspath $(@D)) magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@
+	$(PYTHON_EXE) layout/resistor_layers.py $@
 
 # ONE BENCH AT ONE CORNER
 sim: netlist layout

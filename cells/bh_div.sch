@@ -154,17 +154,3 @@ b=0
 m=1}
 C {lab_pin.sym} 1200 570 0 1 {name=lr13p sig_type=std_logic lab=n12}
 C {lab_pin.sym} 1200 630 0 1 {name=lr13m sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C1
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 1 {name=lc1p sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1600 30 0 1 {name=lc1m sig_type=std_logic lab=gnd}
-T {feedback wire} 1670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=C2
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 1 {name=lc2p sig_type=std_logic lab=fpor}
-C {lab_pin.sym} 1600 230 0 1 {name=lc2m sig_type=std_logic lab=gnd}
-T {tap wire to the reset block} 1670 190 0 0 0.2 0.2 {}
