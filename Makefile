@@ -17,7 +17,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist layout sim tt test signoff check clean
+.PHONY: all netlist layout sim tt test signoff check crossings clean
 
 all: netlist layout
 
@@ -60,3 +60,7 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# CROSSINGS, ONCE, OUTSIDE CI
+crossings: netlist layout
+	tclsh benches/crossings.tcl

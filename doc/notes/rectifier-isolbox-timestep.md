@@ -20,14 +20,32 @@ isolbox whose sidewall parameters equal the area's. A stopping and a stalling
 case both ran through. In steady state the diode drop is 0.5 to 0.6 V, so the
 junction crosses that bias on steep edges, and no steady-state run of ours stopped.
 
-What we did in our own files:
-- The bench limits the step to 20 ps, which keeps 55 points a cycle and changes
-  pin power by under 1% against 10 ps.
-- M4 and M8 are drawn in 12 fingers of 10 um with square wells, which shortens
-  the well edge by a quarter.
+## Fix
 
-This does not remove the hazard, and every RF bench that contains bh_rect will
-meet it at the same rate. It needs a model-level fix, either an ngspice that uses
-the sidewall's own coefficient or a project copy of the isolbox junction with
-matched area and sidewall parameters, supplied to every run through the sign-off
-configuration.
+Every RF bench now sets fcs of the four isolbox junction models (`altermod` of each
+`dincaparea_mod` after every `reset`, which restores the kit's value) to the value at
+which the sidewall's threshold meets the area's and no step is left. We found it by DC
+sweeps of the junction charge in 0.05 mV steps of forward bias: 0.5160 at -20 C,
+0.5203 at 27 C and 0.5275 at 85 C. The benches compute it from the run's temperature
+by a quadratic through those three points. The step falls from 0.38 to 0.52 fC to
+under 0.01 fC, at the size of the ordinary charge increment. No kit file is changed.
+
+Measured on cases that run both ways and on the one that stopped:
+
+| case | kit's fcs | fcs set |
+|---|---|---|
+| regulation, tt, 4.2 Vpp, code 8 | 1.1913 V (function bench, landed run) | 1.1913 V |
+| function, slow_cold, 4.2 Vpp, code 8 | 1.17685 V | see below |
+| regulation, slow_cold, 4.6 Vpp, code 8 | stopped at 4.29 ns, "timestep too small" on xant.bp | 1.2389 V |
+
+The slow_cold stop at 4.6 Vpp names the antenna node xant.bp, the node between the
+matching inductor and its loss resistor, and not the isolbox. It is still the
+isolbox: the same deck with nothing changed but fcs runs through, and the stop comes
+at 4.3 ns, while the pins build up and the crest of port minus vrect first climbs
+through the junction's threshold. The inductor node takes the largest truncation
+error when the junction's charge steps. The runs are `signoff sim
+signoff/binharv.toml regulation --corner slow_cold --samples 0 --at vin_pp=4.6 --at
+range12=1` on the landed deck and on the deck with the fix, from the schematic.
+
+The 20 ps step limit of the rectifier bench stays, since it keeps 55 points a cycle
+and pin power within 1% of a 10 ps run.
