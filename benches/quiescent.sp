@@ -1,5 +1,6 @@
 Binharv quiescent current of the regulator at no load
 .param range12=1 code=8 iload=0
+.csparam p_setting={range12 > 0.5 ? 1.2 : 1.0}
 
 .include spice/bh_reg.spice
 
@@ -23,7 +24,9 @@ let last = length(time) - 1
 let window = floor(5u/(time[1] - time[0]))
 let iq_ua = mean(i(vsense)[last-window,last])*1e6
 let vout_v = mean(v(vout)[last-window,last])
+let vout_error_pct = abs(vout_v/p_setting - 1)*100
 echo "iq_ua = $&iq_ua"
 echo "vout_v = $&vout_v"
+echo "vout_error_pct = $&vout_error_pct"
 .endc
 .end
