@@ -35,7 +35,7 @@ Measured on cases that run both ways and on the one that stopped:
 | case | kit's fcs | fcs set |
 |---|---|---|
 | regulation, tt, 4.2 Vpp, code 8 | 1.1913 V (function bench, landed run) | 1.1913 V |
-| function, slow_cold, 4.2 Vpp, code 8 | 1.17685 V | see below |
+| function, slow_cold, 4.2 Vpp, code 8 | 1.1769 V | 1.1776 V, with the drawn storage capacitor |
 | regulation, slow_cold, 4.6 Vpp, code 8 | stopped at 4.29 ns, "timestep too small" on xant.bp | 1.2389 V |
 
 The slow_cold stop at 4.6 Vpp names the antenna node xant.bp, the node between the
