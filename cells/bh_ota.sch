@@ -11,9 +11,9 @@ C {iopin.sym} -400 -280 0 0 {name=p4 lab=inn}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=nbias}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M1
-l=2u
-w=20u
-ng=4
+l=4u
+w=10u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -21,11 +21,11 @@ C {lab_pin.sym} 20 370 0 1 {name=lm1d sig_type=std_logic lab=mir}
 C {lab_pin.sym} -20 400 0 0 {name=lm1g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 430 0 1 {name=lm1s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 400 0 1 {name=lm1b sig_type=std_logic lab=gnd}
-T {input pair, wide for weak inversion at slow_cold} 70 390 0 0 0.2 0.2 {}
+T {input pair, W/L 2.5: higher Vgs lowers the tail and the output floor, same area for offset} 70 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M2
-l=2u
-w=20u
-ng=4
+l=4u
+w=10u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -103,16 +103,3 @@ C {lab_pin.sym} 1220 770 0 1 {name=lm8d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1180 800 0 0 {name=lm8g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1220 830 0 1 {name=lm8s sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1220 800 0 1 {name=lm8b sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C1
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=lc1p sig_type=std_logic lab=out}
-C {lab_pin.sym} 1200 30 0 1 {name=lc1m sig_type=std_logic lab=gnd}
-T {wire to the pass gate} 1270 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=C2
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 1 {name=lc2p sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1200 430 0 1 {name=lc2m sig_type=std_logic lab=gnd}
