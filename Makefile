@@ -17,7 +17,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist layout sim tt test signoff check crossings clean
+.PHONY: all netlist layout sim tt test signoff check crossings pictures clean
 
 all: netlist layout
 
@@ -60,6 +60,12 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# PICTURES OF THE DRAWN CELLS
+# Generated for the documentation and committed with layout/picture.py.
+pictures: layout
+	@mkdir -p doc/layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/layout/$$cell.png; done
 
 # CROSSINGS, ONCE, OUTSIDE CI
 crossings: netlist layout
