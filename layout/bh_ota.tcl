@@ -1,16 +1,19 @@
 # ERROR AMPLIFIER
 # Three rows, each of single-finger devices in guard rings that abut: the tail at the bottom, the input
-# pair in the middle and the PMOS mirror at the top. The pair and the mirror are placed A B B A between
-# dummies, so each half has the same centroid. Drains and the tail run on metal3, gates on metal2, and
-# the rows are joined by metal4 columns at the sides.
+# pair in the middle and the PMOS mirror at the top. The pair (A B B A A B B A) and the mirror (A B B A)
+# sit between dummies, so each half has the same centroid. Drains and the tail run on metal3, gates on
+# metal2, and the rows are joined by metal4 columns at the sides.
 drc off
 load bh_ota -silent
 units microns
 
 # SIZES
-set pair {type sg13_hv_nmos w 5 l 4}
+# One finger each: M1 and M2 are four fingers of 5/2, M3 and M4 two of 4/2, the tail four of 1/4.
+set pair {type sg13_hv_nmos w 5 l 2}
 set mirror {type sg13_hv_pmos w 4 l 2}
 set tail {type sg13_hv_nmos w 1 l 4}
+set pair_pattern {dummy A B B A A B B A dummy}
+set mirror_pattern {dummy A B B A dummy}
 
 proc paint_box {layer left bottom right top} {
     box ${left}um ${bottom}um ${right}um ${top}um
@@ -87,10 +90,11 @@ set x0 0.0
 set pair_pitch [pitch $pair]
 set mirror_pitch [pitch $mirror]
 set tail_pitch [pitch $tail]
-set mirror_x0 [expr {$x0 + (5 * $pair_pitch - 5 * $mirror_pitch) / 2.0}]
-set tail_x0 [expr {$x0 + (5 * $pair_pitch - 3 * $tail_pitch) / 2.0}]
+set pair_span [expr {([llength $pair_pattern] - 1) * $pair_pitch}]
+set mirror_x0 [expr {$x0 + ($pair_span - ([llength $mirror_pattern] - 1) * $mirror_pitch) / 2.0}]
+set tail_x0 [expr {$x0 + ($pair_span - 3 * $tail_pitch) / 2.0}]
 set left [expr {$x0 - [ring_half $pair]}]
-set right [expr {$x0 + 5 * $pair_pitch + [ring_half $pair]}]
+set right [expr {$x0 + $pair_span + [ring_half $pair]}]
 
 # BUS HEIGHTS
 set tail_bus $tail_y
@@ -118,8 +122,10 @@ paint_box metal3 [expr {$left - 4.0}] [expr {$tail_bus - 0.25}] \
 
 # INPUT PAIR
 # Dummies at both ends have every terminal on the ring (gnd).
-foreach {role i} {dummy 0 A 1 B 2 B 3 A 4 dummy 5} {
+set i 0
+foreach role $pair_pattern {
     set x [expr {$x0 + $i * $pair_pitch}]
+    incr i
     switch $role {
         dummy {
             device xDN$i $pair $x $pair_y
@@ -141,17 +147,16 @@ foreach {role i} {dummy 0 A 1 B 2 B 3 A 4 dummy 5} {
 }
 paint_box metal2 $left [expr {$inp_bus - 0.25}] $right [expr {$inp_bus + 0.25}]
 paint_box metal2 $left [expr {$inn_bus - 0.25}] $right [expr {$inn_bus + 0.25}]
-paint_box metal3 [expr {$left - 4.0}] [expr {$pair_tail_bus - 0.25}] \
-    [expr {$x0 + 4 * $pair_pitch + 2.5}] [expr {$pair_tail_bus + 0.25}]
-paint_box metal3 [expr {$left - 2.0}] [expr {$pair_mir_bus - 0.25}] \
-    [expr {$x0 + 4 * $pair_pitch + 2.5}] [expr {$pair_mir_bus + 0.25}]
-paint_box metal3 [expr {$x0 + 2 * $pair_pitch - 2.5}] [expr {$pair_out_bus - 0.25}] \
-    [expr {$right + 2.0}] [expr {$pair_out_bus + 0.25}]
+paint_box metal3 [expr {$left - 4.0}] [expr {$pair_tail_bus - 0.25}] $right [expr {$pair_tail_bus + 0.25}]
+paint_box metal3 [expr {$left - 2.0}] [expr {$pair_mir_bus - 0.25}] $right [expr {$pair_mir_bus + 0.25}]
+paint_box metal3 $left [expr {$pair_out_bus - 0.25}] [expr {$right + 2.0}] [expr {$pair_out_bus + 0.25}]
 
 # MIRROR
 # Dummies have every terminal on the ring (vrect).
-foreach {role i} {dummy 0 A 1 B 2 B 3 A 4 dummy 5} {
+set i 0
+foreach role $mirror_pattern {
     set x [expr {$mirror_x0 + $i * $mirror_pitch}]
+    incr i
     switch $role {
         dummy {
             device xDP$i $mirror $x $mirror_y
@@ -171,12 +176,10 @@ foreach {role i} {dummy 0 A 1 B 2 B 3 A 4 dummy 5} {
         }
     }
 }
-paint_box metal2 [expr {$left - 2.0}] [expr {$gate_bus - 0.25}] \
-    [expr {$mirror_x0 + 5 * $mirror_pitch}] [expr {$gate_bus + 0.25}]
-paint_box metal3 [expr {$left - 2.0}] [expr {$mirror_mir_bus - 0.25}] \
-    [expr {$mirror_x0 + 4 * $mirror_pitch + 1.5}] [expr {$mirror_mir_bus + 0.25}]
-paint_box metal3 [expr {$mirror_x0 + 2 * $mirror_pitch - 1.5}] [expr {$mirror_out_bus - 0.25}] \
-    [expr {$right + 2.0}] [expr {$mirror_out_bus + 0.25}]
+set mirror_right [expr {$mirror_x0 + ([llength $mirror_pattern] - 1) * $mirror_pitch}]
+paint_box metal2 [expr {$left - 2.0}] [expr {$gate_bus - 0.25}] $mirror_right [expr {$gate_bus + 0.25}]
+paint_box metal3 [expr {$left - 2.0}] [expr {$mirror_mir_bus - 0.25}] $mirror_right [expr {$mirror_mir_bus + 0.25}]
+paint_box metal3 [expr {$mirror_x0}] [expr {$mirror_out_bus - 0.25}] [expr {$right + 2.0}] [expr {$mirror_out_bus + 0.25}]
 
 # COLUMNS
 # mir at left - 2, tail at left - 4, out at right + 2, each a metal4 strip with via3 to its buses.
