@@ -17,16 +17,18 @@ cload vout 0 10p
 
 .control
 set num_threads=1
-save v(vout) i(vsense)
+save v(vout) i(vsense) v(xreg.fb) v(xreg.vref)
 tran 10n 25u 0 10n
-linearize v(vout) i(vsense)
+linearize v(vout) i(vsense) v(xreg.fb) v(xreg.vref)
 let last = length(time) - 1
 let window = floor(5u/(time[1] - time[0]))
 let iq_ua = mean(i(vsense)[last-window,last])*1e6
 let vout_v = mean(v(vout)[last-window,last])
 let vout_error_pct = abs(vout_v/p_setting - 1)*100
+let balance_mv = 1e3*abs(mean(v(xreg.fb)[last-window,last]) - mean(v(xreg.vref)[last-window,last]))
 echo "iq_ua = $&iq_ua"
 echo "vout_v = $&vout_v"
 echo "vout_error_pct = $&vout_error_pct"
+echo "balance_mv = $&balance_mv"
 .endc
 .end
