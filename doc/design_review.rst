@@ -70,7 +70,9 @@ eased. The last column says which bench or row covers the case and whether it ha
        whole step.
      - Risks vout rows
      - Search against a threshold offset by half a step (see S3 for the direction).
-     - sar_tb, not built yet (pending).
+     - The regulation bench searches every corner and sample with the tester comparator at the target
+       plus half a step (run by CI). sar_tb, over starting errors across the trim range, is not built
+       yet (pending).
    * - R9
      - Trimming the PTAT segment changes the reference drift by 0.24% per code between 27 and 85 C.
      - Risks vout_10 at fast_hot
@@ -81,7 +83,8 @@ eased. The last column says which bench or row covers the case and whether it ha
      - The trim pass and the measured run see different mismatch draws.
      - Risks every mismatch row after trim
      - Both use the whole netlist through the sign-off's netlist and the same seed.
-     - Trim search, not built yet (pending).
+     - Regulation bench (run by CI). One sample at tt was checked once: the table and the RF deck held
+       at the table's condition agree within 1 uV at the chosen code (doc/notes/trim-search.md).
    * - R11
      - M1 conducts backwards if node X lags the carrier, costing 40 to 80 uW.
      - Risks efficiency
@@ -112,4 +115,6 @@ eased. The last column says which bench or row covers the case and whether it ha
      - Risks vout rows
      - Threshold at the target plus half a step, and a logic bench that checks the final vout within half
        a step over starting errors that span the trim range.
-     - sar_tb, not built yet (pending, with this rule in its entry).
+     - The regulation bench's tester comparator sits at the target plus half a step, so each run ends
+       on the highest code not above it (run by CI). sar_tb is not built yet (pending, with this rule in
+       its entry).
