@@ -1,9 +1,9 @@
 .subckt antenna rfp rfn emf_pp=1 freq=915e6
 
-* Tunes out the 137 fF (with 11.3 kOhm in parallel) that bh_rect shows at the
-* pins at tt, 4.2 Vpp and 40 uA. The part is fixed across corners, so the bench
-* sets the drive for each corner.
-.param lmatch=220n
+* Tunes out the 259 fF that bh_rect shows at the pins at tt, 4.2 Vpp and
+* 40 uA. The part is fixed across corners, so the bench sets the drive for each
+* corner.
+.param lmatch=116n
 .param rloss={2*3.14159265*915e6*lmatch/30}
 
 * SOURCE HALVES

@@ -13,8 +13,8 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=vref}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=nbias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP
 l=0.5u
-w=80u
-ng=8
+w=320u
+ng=32
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}

@@ -51,8 +51,8 @@ C {lab_pin.sym} -1580 -100 2 0 {name=l12 sig_type=std_logic lab=gnd}
 T {6u: return pulse of 0.3 to 0.5 mA, wider adds more reverse conduction than it saves} -1510 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1600 100 0 0 {name=M4
 l=0.45u
-w=120u
-ng=12
+w=240u
+ng=24
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -61,7 +61,7 @@ C {lab_pin.sym} -1620 100 0 0 {name=l13 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -1580 70 2 0 {name=l14 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -1580 130 2 0 {name=l15 sig_type=std_logic lab=vrect}
 C {lab_pin.sym} -1580 100 2 0 {name=l16 sig_type=std_logic lab=rfp}
-T {120u in 12 fingers: drop at the crest pulse, doubling gains 26 mV at slow_cold for 1.2 points of efficiency} -1510 80 0 0 0.2 0.2 {}
+T {240u in 24 fingers: drop at the crest pulse, 20 mV more vrect at slow_cold and 3.6 Vpp than 120u, for about 1.3 points of efficiency} -1510 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} -850 -450 0 0 {name=D1
 model=isolbox
 l=8u
@@ -74,8 +74,8 @@ C {lab_pin.sym} -850 -390 2 0 {name=l19 sig_type=std_logic lab=gnd}
 T {p-well of M3} -790 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} -850 100 0 0 {name=D2
 model=isolbox
-l=17u
-w=14u
+l=24u
+w=20u
 spiceprefix=X
 }
 C {lab_pin.sym} -850 40 2 0 {name=l20 sig_type=std_logic lab=rfp}
@@ -123,8 +123,8 @@ C {lab_pin.sym} 20 -100 2 0 {name=l34 sig_type=std_logic lab=gnd}
 T {6u: return pulse of 0.3 to 0.5 mA, wider adds more reverse conduction than it saves} 90 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M8
 l=0.45u
-w=120u
-ng=12
+w=240u
+ng=24
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -133,7 +133,7 @@ C {lab_pin.sym} -20 100 0 0 {name=l35 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 20 70 2 0 {name=l36 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 20 130 2 0 {name=l37 sig_type=std_logic lab=vrect}
 C {lab_pin.sym} 20 100 2 0 {name=l38 sig_type=std_logic lab=rfn}
-T {120u in 12 fingers: drop at the crest pulse, doubling gains 26 mV at slow_cold for 1.2 points of efficiency} 90 80 0 0 0.2 0.2 {}
+T {240u in 24 fingers: drop at the crest pulse, 20 mV more vrect at slow_cold and 3.6 Vpp than 120u, for about 1.3 points of efficiency} 90 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 750 -450 0 0 {name=D3
 model=isolbox
 l=8u
@@ -146,8 +146,8 @@ C {lab_pin.sym} 750 -390 2 0 {name=l41 sig_type=std_logic lab=gnd}
 T {p-well of M7} 810 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 750 100 0 0 {name=D4
 model=isolbox
-l=17u
-w=14u
+l=24u
+w=20u
 spiceprefix=X
 }
 C {lab_pin.sym} 750 40 2 0 {name=l42 sig_type=std_logic lab=rfn}

@@ -1,0 +1,126 @@
+Binharv regulator response to a load step between 4 uA and 40 uA
+.param range12=1 code=8
+.param ilight=4e-6 iheavy=40e-6 rsrc=34k
+.param tedge=30n tup=20u tdown=60u tstop=100u
+.csparam p_tup={tup}
+.csparam p_tdown={tdown}
+.csparam p_tstop={tstop}
+
+.include spice/bh_reg.spice
+
+* RECTIFIER AND STORAGE
+* The source sits where the rectifier's 34 kOhm puts vrect at vdd under the heavy load, so the light
+* load lifts vrect by about 1.2 V with the storage time constant.
+vsup src 0 {vdd + rsrc*(iheavy + 8e-6)}
+rsrc src vrect {rsrc}
+xcstore vrect 0 bh_cstore
+
+* DEVICE UNDER TEST
+xreg vrect vout 0 range trim3 trim2 trim1 trim0 rst_n bh_reg
+
+* STRAPS
+.include benches/straps.inc
+
+* LOAD
+iload vout 0 pwl(0 {ilight} {tup} {ilight} {tup + tedge} {iheavy} {tdown} {iheavy} {tdown + tedge} {ilight})
+cload vout 0 10p
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+* Newton fails on the reset block in some cases, and ngspice then takes the end of a power-up transient
+* from zero. It is set long enough to pass the start-up overshoot, as in the loop bench.
+optran 1 1 1 10n 100u 0
+
+save v(vout) v(vrect) v(xreg.fb) v(xreg.vref)
+tran 5n $&p_tstop 0 5n
+linearize v(vout) v(vrect) v(xreg.fb) v(xreg.vref)
+
+let step = time[1] - time[0]
+let last = length(time) - 1
+let tail = floor(1u/step)
+let band = 0.01
+
+* STARTING POINT
+* A start that is not in regulation would make the step response meaningless.
+let start_index = floor(p_tup/step) - 1
+let balance_mv = 1000*(v(xreg.fb)[start_index] - v(xreg.vref)[start_index])
+echo "balance_mv = $&balance_mv"
+if abs(balance_mv) > 10
+  echo "error: fb is not at vref before the load step"
+  quit 1
+end
+
+* BOTH STEPS
+* Each step is judged from its edge to the next one, against the mean of its last microsecond. A
+* crossing is counted each time vout leaves the 1% band on the other side of the final value from its
+* previous excursion, so the first dip or rise is not one.
+let crossings_max = 0
+let settle_max = 0
+let edge = p_tup
+let edges = 0
+while edges < 2
+  if edges > 0.5
+    let edge = p_tdown
+  end
+  let first = floor(edge/step)
+  let stop = last
+  if edges < 0.5
+    let stop = floor(p_tdown/step) - 1
+  end
+  let final = mean(v(vout)[stop-tail,stop])
+  let error = v(vout)[first,stop]/final - 1
+  let points = length(error)
+  let side = 0
+  let crossings = 0
+  let settled_from = 0
+  let k = 0
+  while k < points
+    if error[k] > band
+      if side < -0.5
+        let crossings = crossings + 1
+      end
+      let side = 1
+      let settled_from = k + 1
+    end
+    if error[k] < -band
+      if side > 0.5
+        let crossings = crossings + 1
+      end
+      let side = -1
+      let settled_from = k + 1
+    end
+    let k = k + 1
+  end
+  if settled_from > points - 2*tail
+    echo "error: vout does not settle within 1% before the end of the step"
+    quit 1
+  end
+  let settle_us = settled_from*step*1e6
+  if edges < 0.5
+    let up_crossings = crossings
+    let up_settle_us = settle_us
+    let up_final_v = final
+  else
+    let down_crossings = crossings
+    let down_settle_us = settle_us
+    let down_final_v = final
+  end
+  let crossings_max = max(crossings_max, crossings)
+  let settle_max = max(settle_max, settle_us)
+  let edges = edges + 1
+end
+
+let step_crossings = crossings_max
+let step_settle_us = settle_max
+echo "up_crossings = $&up_crossings"
+echo "up_settle_us = $&up_settle_us"
+echo "up_final_v = $&up_final_v"
+echo "down_crossings = $&down_crossings"
+echo "down_settle_us = $&down_settle_us"
+echo "down_final_v = $&down_final_v"
+echo "step_crossings = $&step_crossings"
+echo "step_settle_us = $&step_settle_us"
+.endc
+.end
