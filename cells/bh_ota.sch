@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 370 0 1 {name=lm1d sig_type=std_logic lab=mir}
 C {lab_pin.sym} -20 400 0 0 {name=lm1g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 430 0 1 {name=lm1s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 400 0 1 {name=lm1b sig_type=std_logic lab=gnd}
-T {input pair, wide for weak inversion at slow_cold} 70 390 0 0 0.2 0.2 {}
+T {input pair, W/L 2.5: higher Vgs lowers the tail and the output floor, same area for offset} 70 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M2
 l=4u
 w=10u

@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 30 0 1 {name=lmpd sig_type=std_logic lab=vout}
 C {lab_pin.sym} -20 0 0 0 {name=lmpg sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 -30 0 1 {name=lmps sig_type=std_logic lab=vrect}
 C {lab_pin.sym} 20 0 0 1 {name=lmpb sig_type=std_logic lab=vrect}
-T {dropout 0.03 V at 48 uA, slow_cold, gate at 0.25 V} 70 -10 0 0 0.2 0.2 {}
+T {2.5 mV drop at 22 uA, slow_cold, gate at gnd: the 1.0 V range at 3.6 Vpp} 70 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RZ
 w=1e-6
 l=20e-6

@@ -10,3 +10,5 @@ capacitance rose to 227 fF, and with the inductor left at 220 nH the pins reache
 only 1.9 Vpp, which the drive search could not recover from in three corrections.
 The inductor must be retuned whenever the rectifier's input capacitance moves by
 more than about 10%.
+
+The diodes were doubled again for the 1.0 V range (doc/notes/ldo-low-range-dropout.md). The input capacitance then rose from 127.5 fF to 241 fF on a deck that drives the pins from an ideal source at tt, which scales the 137 fF above to 259 fF, and the inductor was retuned to 116 nH.
