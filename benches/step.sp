@@ -1,6 +1,6 @@
-Binharv regulator response to a load step between 4 uA and 40 uA
+Binharv regulator response to a load step between half and full load
 .param range12=1 code=8
-.param ilight=4e-6 iheavy=40e-6 rsrc=34k
+.param ilight=20e-6 iheavy=40e-6 rsrc=34k
 .param tedge=30n tup=20u tdown=60u tstop=100u
 .csparam p_tup={tup}
 .csparam p_tdown={tdown}
@@ -9,8 +9,9 @@ Binharv regulator response to a load step between 4 uA and 40 uA
 .include spice/bh_reg.spice
 
 * RECTIFIER AND STORAGE
-* The source sits where the rectifier's 34 kOhm puts vrect at vdd under the heavy load, so the light
-* load lifts vrect by about 1.2 V with the storage time constant.
+* The source sits where the rectifier's 34 kOhm puts vrect at vdd under the heavy load. That resistance
+* is the rectifier's slope near full load, so the step stays between half and full load, and vrect
+* moves by about 0.7 V with the storage time constant.
 vsup src 0 {vdd + rsrc*(iheavy + 8e-6)}
 rsrc src vrect {rsrc}
 xcstore vrect 0 bh_cstore
@@ -55,7 +56,8 @@ end
 * BOTH STEPS
 * Each step is judged from its edge to the next one, against the mean of its last microsecond. A
 * crossing is counted each time vout leaves the 1% band on the other side of the final value from its
-* previous excursion, so the first dip or rise is not one.
+* previous excursion. Counting starts once vout has passed its final value, because the level before
+* the step differs from it by the load regulation and the first dip or rise is the response itself.
 let crossings_max = 0
 let settle_max = 0
 let edge = p_tup
@@ -75,20 +77,24 @@ while edges < 2
   let side = 0
   let crossings = 0
   let settled_from = 0
+  let passed = 0
   let k = 0
   while k < points
+    if error[k]*error[0] < 0
+      let passed = 1
+    end
     if error[k] > band
       if side < -0.5
         let crossings = crossings + 1
       end
-      let side = 1
+      let side = passed
       let settled_from = k + 1
     end
     if error[k] < -band
       if side > 0.5
         let crossings = crossings + 1
       end
-      let side = -1
+      let side = -passed
       let settled_from = k + 1
     end
     let k = k + 1

@@ -11,9 +11,9 @@ C {iopin.sym} -400 -280 0 0 {name=p4 lab=inn}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=nbias}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M1
-l=4u
-w=10u
-ng=2
+l=2u
+w=20u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -21,11 +21,11 @@ C {lab_pin.sym} 20 370 0 1 {name=lm1d sig_type=std_logic lab=mir}
 C {lab_pin.sym} -20 400 0 0 {name=lm1g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 430 0 1 {name=lm1s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 400 0 1 {name=lm1b sig_type=std_logic lab=gnd}
-T {input pair, W/L 2.5: higher Vgs lowers the tail and the output floor, same area for offset} 70 390 0 0 0.2 0.2 {}
+T {input pair, wide for weak inversion at slow_cold} 70 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M2
-l=4u
-w=10u
-ng=2
+l=2u
+w=20u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}

@@ -43,6 +43,15 @@ spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=lccp sig_type=std_logic lab=zc}
 C {lab_pin.sym} 800 30 0 1 {name=lccm sig_type=std_logic lab=vout}
 T {Miller 20 pF, bottom plate on vout} 870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CR
+model=cap_cmim
+w=81.6e-6
+l=81.6e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2400 -30 0 1 {name=lcrp sig_type=std_logic lab=vrect}
+C {lab_pin.sym} 2400 30 0 1 {name=lcrm sig_type=std_logic lab=zc}
+T {10 pF: the Miller plate follows a vrect ramp, so the wide pass device does not push vout up before the pull-up acts} 2470 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C1
 model=cparasitic
 C=10f
