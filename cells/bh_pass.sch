@@ -13,8 +13,8 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=vref}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=nbias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP
 l=0.5u
-w=80u
-ng=8
+w=320u
+ng=32
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 30 0 1 {name=lmpd sig_type=std_logic lab=vout}
 C {lab_pin.sym} -20 0 0 0 {name=lmpg sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 -30 0 1 {name=lmps sig_type=std_logic lab=vrect}
 C {lab_pin.sym} 20 0 0 1 {name=lmpb sig_type=std_logic lab=vrect}
-T {dropout 0.03 V at 48 uA, slow_cold, gate at 0.25 V} 70 -10 0 0 0.2 0.2 {}
+T {2.5 mV drop at 22 uA, slow_cold, gate at gnd: the 1.0 V range at 3.6 Vpp} 70 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RZ
 w=1e-6
 l=20e-6
@@ -43,6 +43,15 @@ spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=lccp sig_type=std_logic lab=zc}
 C {lab_pin.sym} 800 30 0 1 {name=lccm sig_type=std_logic lab=vout}
 T {Miller 20 pF, bottom plate on vout} 870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CR
+model=cap_cmim
+w=81.6e-6
+l=81.6e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2400 -30 0 1 {name=lcrp sig_type=std_logic lab=vrect}
+C {lab_pin.sym} 2400 30 0 1 {name=lcrm sig_type=std_logic lab=zc}
+T {10 pF: the Miller plate follows a vrect ramp, so the wide pass device does not push vout up before the pull-up acts} 2470 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C1
 model=cparasitic
 C=10f
