@@ -7,8 +7,8 @@
 
 * Starting drive and vrect, fitted to points that converged at tt. The runs refine both. The includer
 * sets start_offset, which moves the first start by a few millivolts when a run is repeated.
-.param emf={0.986 + 0.434*(vin_pp - 4.2) - 0.06*(vin_pp - 4.2)*(vin_pp - 4.2)}
-.param vstart={1.235 + 0.399*(vin_pp - 4.2) + 0.078*(vin_pp - 4.2)*(vin_pp - 4.2) + start_offset}
+.param emf={1.06 + 0.339*(vin_pp - 4.2) - 0.035*(vin_pp - 4.2)*(vin_pp - 4.2)}
+.param vstart={1.248 + 0.4085*(vin_pp - 4.2) + 0.1225*(vin_pp - 4.2)*(vin_pp - 4.2) + start_offset}
 .csparam p_fcar={fcar}
 .csparam p_vin_pp={vin_pp}
 .csparam p_range12={range12}
