@@ -24,34 +24,8 @@ C {lab_pin.sym} 20 -570 0 0 {name=l1 lab=left}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=left}
 C {lab_pin.sym} 20 -630 0 0 {name=l3 lab=vrect}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=vrect}
-T {diode load} 40 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=M6
-l=2u
-w=1.25u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 -570 0 0 {name=l5 lab=left}
-C {lab_pin.sym} 280 -600 0 0 {name=l6 lab=right}
-C {lab_pin.sym} 320 -630 0 0 {name=l7 lab=vrect}
-C {lab_pin.sym} 320 -600 0 0 {name=l8 lab=vrect}
-T {1.25 x diode, about 2% hysteresis} 340 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -600 0 0 {name=M7
-l=2u
-w=1.25u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -570 0 0 {name=l9 lab=right}
-C {lab_pin.sym} 580 -600 0 0 {name=l10 lab=left}
-C {lab_pin.sym} 620 -630 0 0 {name=l11 lab=vrect}
-C {lab_pin.sym} 620 -600 0 0 {name=l12 lab=vrect}
-T {same as M6} 640 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=M5
+T {plain diode load, no latch} 40 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=M5
 l=2u
 w=1u
 ng=1
@@ -59,11 +33,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -570 0 0 {name=l13 lab=right}
-C {lab_pin.sym} 880 -600 0 0 {name=l14 lab=right}
-C {lab_pin.sym} 920 -630 0 0 {name=l15 lab=vrect}
-C {lab_pin.sym} 920 -600 0 0 {name=l16 lab=vrect}
-T {same as M4} 940 -660 0 0 0.25 0.25 {}
+C {lab_pin.sym} 320 -570 0 0 {name=l5 lab=right}
+C {lab_pin.sym} 280 -600 0 0 {name=l6 lab=right}
+C {lab_pin.sym} 320 -630 0 0 {name=l7 lab=vrect}
+C {lab_pin.sym} 320 -600 0 0 {name=l8 lab=vrect}
+T {same as M4} 340 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 -350 0 0 {name=M2
 l=2u
 w=4u
@@ -72,12 +46,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 170 -380 0 0 {name=l17 lab=left}
-C {lab_pin.sym} 130 -350 0 0 {name=l18 lab=fpor}
-C {lab_pin.sym} 170 -320 0 0 {name=l19 lab=tail}
-C {lab_pin.sym} 170 -350 0 0 {name=l20 lab=gnd}
+C {lab_pin.sym} 170 -380 0 0 {name=l9 lab=left}
+C {lab_pin.sym} 130 -350 0 0 {name=l10 lab=fpor}
+C {lab_pin.sym} 170 -320 0 0 {name=l11 lab=tail}
+C {lab_pin.sym} 170 -350 0 0 {name=l12 lab=gnd}
 T {wide for offset, CM at 0.9 V} 190 -410 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 -350 0 0 {name=M3
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 -350 0 0 {name=M3
 l=2u
 w=4u
 ng=1
@@ -85,51 +59,51 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 770 -380 0 0 {name=l21 lab=right}
-C {lab_pin.sym} 730 -350 0 0 {name=l22 lab=vref}
-C {lab_pin.sym} 770 -320 0 0 {name=l23 lab=tail}
-C {lab_pin.sym} 770 -350 0 0 {name=l24 lab=gnd}
-T {same as M2} 790 -410 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 -150 0 0 {name=M1
-l=4u
+C {lab_pin.sym} 470 -380 0 0 {name=l13 lab=right}
+C {lab_pin.sym} 430 -350 0 0 {name=l14 lab=vref}
+C {lab_pin.sym} 470 -320 0 0 {name=l15 lab=tail}
+C {lab_pin.sym} 470 -350 0 0 {name=l16 lab=gnd}
+T {same as M2} 490 -410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -150 0 0 {name=M1
+l=16u
 w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 470 -180 0 0 {name=l25 lab=tail}
-C {lab_pin.sym} 430 -150 0 0 {name=l26 lab=nbias}
-C {lab_pin.sym} 470 -120 0 0 {name=l27 lab=gnd}
-C {lab_pin.sym} 470 -150 0 0 {name=l28 lab=gnd}
-T {one nbias unit, 0.25 uA} 490 -210 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=M8
+C {lab_pin.sym} 320 -180 0 0 {name=l17 lab=tail}
+C {lab_pin.sym} 280 -150 0 0 {name=l18 lab=nbias}
+C {lab_pin.sym} 320 -120 0 0 {name=l19 lab=gnd}
+C {lab_pin.sym} 320 -150 0 0 {name=l20 lab=gnd}
+T {a quarter nbias unit} 340 -210 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 -600 0 0 {name=M8
 l=4u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -570 0 0 {name=l29 lab=mirror}
-C {lab_pin.sym} 1180 -600 0 0 {name=l30 lab=left}
-C {lab_pin.sym} 1220 -630 0 0 {name=l31 lab=vrect}
-C {lab_pin.sym} 1220 -600 0 0 {name=l32 lab=vrect}
-T {quarter copy keeps the second stage cheap} 1240 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -600 0 0 {name=M9
+C {lab_pin.sym} 770 -570 0 0 {name=l21 lab=mirror}
+C {lab_pin.sym} 730 -600 0 0 {name=l22 lab=right}
+C {lab_pin.sym} 770 -630 0 0 {name=l23 lab=vrect}
+C {lab_pin.sym} 770 -600 0 0 {name=l24 lab=vrect}
+T {half copies drive the output} 790 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -600 0 0 {name=M9
 l=4u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -570 0 0 {name=l33 lab=under}
-C {lab_pin.sym} 1480 -600 0 0 {name=l34 lab=right}
-C {lab_pin.sym} 1520 -630 0 0 {name=l35 lab=vrect}
-C {lab_pin.sym} 1520 -600 0 0 {name=l36 lab=vrect}
-T {same as M8} 1540 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -350 0 0 {name=M10
+C {lab_pin.sym} 1070 -570 0 0 {name=l25 lab=over}
+C {lab_pin.sym} 1030 -600 0 0 {name=l26 lab=left}
+C {lab_pin.sym} 1070 -630 0 0 {name=l27 lab=vrect}
+C {lab_pin.sym} 1070 -600 0 0 {name=l28 lab=vrect}
+T {same as M8} 1090 -660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 -350 0 0 {name=M10
 l=2u
 w=1u
 ng=1
@@ -137,11 +111,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -380 0 0 {name=l37 lab=mirror}
-C {lab_pin.sym} 1180 -350 0 0 {name=l38 lab=mirror}
-C {lab_pin.sym} 1220 -320 0 0 {name=l39 lab=gnd}
-C {lab_pin.sym} 1220 -350 0 0 {name=l40 lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -350 0 0 {name=M11
+C {lab_pin.sym} 770 -380 0 0 {name=l29 lab=mirror}
+C {lab_pin.sym} 730 -350 0 0 {name=l30 lab=mirror}
+C {lab_pin.sym} 770 -320 0 0 {name=l31 lab=gnd}
+C {lab_pin.sym} 770 -350 0 0 {name=l32 lab=gnd}
+T {diode of the output mirror} 790 -410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -350 0 0 {name=M11
 l=2u
 w=1u
 ng=1
@@ -149,17 +124,17 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -380 0 0 {name=l41 lab=under}
-C {lab_pin.sym} 1480 -350 0 0 {name=l42 lab=mirror}
-C {lab_pin.sym} 1520 -320 0 0 {name=l43 lab=gnd}
-C {lab_pin.sym} 1520 -350 0 0 {name=l44 lab=gnd}
-T {under is high while fpor < vref} 1540 -410 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1650 -350 0 0 {name=C3
+C {lab_pin.sym} 1070 -380 0 0 {name=l33 lab=over}
+C {lab_pin.sym} 1030 -350 0 0 {name=l34 lab=mirror}
+C {lab_pin.sym} 1070 -320 0 0 {name=l35 lab=gnd}
+C {lab_pin.sym} 1070 -350 0 0 {name=l36 lab=gnd}
+T {over is high while fpor > vref} 1090 -410 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 -350 0 0 {name=C3
 model=cparasitic
 C=2f
 spiceprefix=X}
-C {lab_pin.sym} 1650 -380 0 0 {name=l45 lab=under}
-C {lab_pin.sym} 1650 -320 0 0 {name=l46 lab=gnd}
+C {lab_pin.sym} 1200 -380 0 0 {name=l37 lab=over}
+C {lab_pin.sym} 1200 -320 0 0 {name=l38 lab=gnd}
 T {HEADROOM DETECTOR, VRECT DOMAIN} 0 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M12
 l=2u
@@ -169,10 +144,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 130 0 0 {name=l47 lab=rail}
-C {lab_pin.sym} -20 100 0 0 {name=l48 lab=rail}
-C {lab_pin.sym} 20 70 0 0 {name=l49 lab=vrect}
-C {lab_pin.sym} 20 100 0 0 {name=l50 lab=vrect}
+C {lab_pin.sym} 20 130 0 0 {name=l39 lab=rail}
+C {lab_pin.sym} -20 100 0 0 {name=l40 lab=rail}
+C {lab_pin.sym} 20 70 0 0 {name=l41 lab=vrect}
+C {lab_pin.sym} 20 100 0 0 {name=l42 lab=vrect}
 T {Vsg like the core mirror of bh_vref} 40 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 20 300 0 0 {name=R1
 w=0.5e-6
@@ -183,8 +158,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 20 270 0 0 {name=l51 lab=rail}
-C {lab_pin.sym} 20 330 0 0 {name=l52 lab=drop1}
+C {lab_pin.sym} 20 270 0 0 {name=l43 lab=rail}
+C {lab_pin.sym} 20 330 0 0 {name=l44 lab=drop1}
 T {PTAT drop, trips near 1.0 V} 50 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 20 400 0 0 {name=R2
 w=0.5e-6
@@ -195,8 +170,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 20 370 0 0 {name=l53 lab=drop1}
-C {lab_pin.sym} 20 430 0 0 {name=l54 lab=drop2}
+C {lab_pin.sym} 20 370 0 0 {name=l45 lab=drop1}
+C {lab_pin.sym} 20 430 0 0 {name=l46 lab=drop2}
+T {same as R1} 50 340 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 20 500 0 0 {name=R3
 w=0.5e-6
 l=310u
@@ -206,8 +182,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 20 470 0 0 {name=l55 lab=drop2}
-C {lab_pin.sym} 20 530 0 0 {name=l56 lab=drop3}
+C {lab_pin.sym} 20 470 0 0 {name=l47 lab=drop2}
+C {lab_pin.sym} 20 530 0 0 {name=l48 lab=drop3}
+T {same as R1} 50 440 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 20 600 0 0 {name=R4
 w=0.5e-6
 l=310u
@@ -217,8 +194,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 20 570 0 0 {name=l57 lab=drop3}
-C {lab_pin.sym} 20 630 0 0 {name=l58 lab=drop4}
+C {lab_pin.sym} 20 570 0 0 {name=l49 lab=drop3}
+C {lab_pin.sym} 20 630 0 0 {name=l50 lab=drop4}
+T {same as R1} 50 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 20 700 0 0 {name=R5
 w=0.5e-6
 l=310u
@@ -228,8 +206,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 20 670 0 0 {name=l59 lab=drop4}
-C {lab_pin.sym} 20 730 0 0 {name=l60 lab=drop}
+C {lab_pin.sym} 20 670 0 0 {name=l51 lab=drop4}
+C {lab_pin.sym} 20 730 0 0 {name=l52 lab=drop}
+T {same as R1} 50 640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 850 0 0 {name=M13
 l=4u
 w=1u
@@ -238,10 +217,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 820 0 0 {name=l61 lab=drop}
-C {lab_pin.sym} -20 850 0 0 {name=l62 lab=nbias}
-C {lab_pin.sym} 20 880 0 0 {name=l63 lab=sink}
-C {lab_pin.sym} 20 850 0 0 {name=l64 lab=gnd}
+C {lab_pin.sym} 20 820 0 0 {name=l53 lab=drop}
+C {lab_pin.sym} -20 850 0 0 {name=l54 lab=nbias}
+C {lab_pin.sym} 20 880 0 0 {name=l55 lab=sink}
+C {lab_pin.sym} 20 850 0 0 {name=l56 lab=gnd}
 T {two stacked units, half Iu} 40 790 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 950 0 0 {name=M14
 l=4u
@@ -251,10 +230,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 920 0 0 {name=l65 lab=sink}
-C {lab_pin.sym} -20 950 0 0 {name=l66 lab=nbias}
-C {lab_pin.sym} 20 980 0 0 {name=l67 lab=gnd}
-C {lab_pin.sym} 20 950 0 0 {name=l68 lab=gnd}
+C {lab_pin.sym} 20 920 0 0 {name=l57 lab=sink}
+C {lab_pin.sym} -20 950 0 0 {name=l58 lab=nbias}
+C {lab_pin.sym} 20 980 0 0 {name=l59 lab=gnd}
+C {lab_pin.sym} 20 950 0 0 {name=l60 lab=gnd}
+T {same as M13} 40 890 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=M15
 l=2u
 w=4u
@@ -263,10 +243,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 130 0 0 {name=l69 lab=ready}
-C {lab_pin.sym} 380 100 0 0 {name=l70 lab=rail}
-C {lab_pin.sym} 420 70 0 0 {name=l71 lab=vrect}
-C {lab_pin.sym} 420 100 0 0 {name=l72 lab=vrect}
+C {lab_pin.sym} 420 130 0 0 {name=l61 lab=ready}
+C {lab_pin.sym} 380 100 0 0 {name=l62 lab=rail}
+C {lab_pin.sym} 420 70 0 0 {name=l63 lab=vrect}
+C {lab_pin.sym} 420 100 0 0 {name=l64 lab=vrect}
 T {copies the stack current} 440 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 350 0 0 {name=M16
 l=4u
@@ -276,10 +256,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 320 0 0 {name=l73 lab=ready}
-C {lab_pin.sym} 380 350 0 0 {name=l74 lab=nbias}
-C {lab_pin.sym} 420 380 0 0 {name=l75 lab=stack1}
-C {lab_pin.sym} 420 350 0 0 {name=l76 lab=gnd}
+C {lab_pin.sym} 420 320 0 0 {name=l65 lab=ready}
+C {lab_pin.sym} 380 350 0 0 {name=l66 lab=nbias}
+C {lab_pin.sym} 420 380 0 0 {name=l67 lab=stack1}
+C {lab_pin.sym} 420 350 0 0 {name=l68 lab=gnd}
 T {four stacked units, a quarter of Iu} 440 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 450 0 0 {name=M17
 l=4u
@@ -289,10 +269,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 420 0 0 {name=l77 lab=stack1}
-C {lab_pin.sym} 380 450 0 0 {name=l78 lab=nbias}
-C {lab_pin.sym} 420 480 0 0 {name=l79 lab=stack2}
-C {lab_pin.sym} 420 450 0 0 {name=l80 lab=gnd}
+C {lab_pin.sym} 420 420 0 0 {name=l69 lab=stack1}
+C {lab_pin.sym} 380 450 0 0 {name=l70 lab=nbias}
+C {lab_pin.sym} 420 480 0 0 {name=l71 lab=stack2}
+C {lab_pin.sym} 420 450 0 0 {name=l72 lab=gnd}
+T {same as M16} 440 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 550 0 0 {name=M18
 l=4u
 w=1u
@@ -301,10 +282,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 520 0 0 {name=l81 lab=stack2}
-C {lab_pin.sym} 380 550 0 0 {name=l82 lab=nbias}
-C {lab_pin.sym} 420 580 0 0 {name=l83 lab=stack3}
-C {lab_pin.sym} 420 550 0 0 {name=l84 lab=gnd}
+C {lab_pin.sym} 420 520 0 0 {name=l73 lab=stack2}
+C {lab_pin.sym} 380 550 0 0 {name=l74 lab=nbias}
+C {lab_pin.sym} 420 580 0 0 {name=l75 lab=stack3}
+C {lab_pin.sym} 420 550 0 0 {name=l76 lab=gnd}
+T {same as M16} 440 490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 650 0 0 {name=M19
 l=4u
 w=1u
@@ -313,20 +295,121 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 620 0 0 {name=l85 lab=stack3}
-C {lab_pin.sym} 380 650 0 0 {name=l86 lab=nbias}
-C {lab_pin.sym} 420 680 0 0 {name=l87 lab=gnd}
-C {lab_pin.sym} 420 650 0 0 {name=l88 lab=gnd}
+C {lab_pin.sym} 420 620 0 0 {name=l77 lab=stack3}
+C {lab_pin.sym} 380 650 0 0 {name=l78 lab=nbias}
+C {lab_pin.sym} 420 680 0 0 {name=l79 lab=gnd}
+C {lab_pin.sym} 420 650 0 0 {name=l80 lab=gnd}
+T {same as M16} 440 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 350 0 0 {name=C1
 model=cap_cmim
 w=3u
 l=3u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 700 320 0 0 {name=l89 lab=ready}
-C {lab_pin.sym} 700 380 0 0 {name=l90 lab=gnd}
+C {lab_pin.sym} 700 320 0 0 {name=l81 lab=ready}
+C {lab_pin.sym} 700 380 0 0 {name=l82 lab=gnd}
 T {starts ready low} 730 290 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 250 0 0 {name=M20
+T {SLOPE DETECTOR, VRECT DOMAIN} 0 1160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=M33
+l=0.5u
+w=0.5u
+ng=1
+m=2
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1330 0 0 {name=l83 lab=sense}
+C {lab_pin.sym} -20 1300 0 0 {name=l84 lab=sense}
+C {lab_pin.sym} 20 1270 0 0 {name=l85 lab=vrect}
+C {lab_pin.sym} 20 1300 0 0 {name=l86 lab=vrect}
+T {two units carry Ib, sense lags fast steps} 40 1240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1550 0 0 {name=M34
+l=16u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1520 0 0 {name=l87 lab=sense}
+C {lab_pin.sym} -20 1550 0 0 {name=l88 lab=nbias}
+C {lab_pin.sym} 20 1580 0 0 {name=l89 lab=gnd}
+C {lab_pin.sym} 20 1550 0 0 {name=l90 lab=gnd}
+T {a quarter unit, Ib} 40 1490 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 250 1550 0 0 {name=C6
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 250 1520 0 0 {name=l91 lab=sense}
+C {lab_pin.sym} 250 1580 0 0 {name=l92 lab=gnd}
+T {1 pF, with Ib sets the slopes} 280 1490 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1300 0 0 {name=M35
+l=0.5u
+w=0.5u
+ng=1
+m=16
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1330 0 0 {name=l93 lab=still}
+C {lab_pin.sym} 580 1300 0 0 {name=l94 lab=sense}
+C {lab_pin.sym} 620 1270 0 0 {name=l95 lab=vrect}
+C {lab_pin.sym} 620 1300 0 0 {name=l96 lab=vrect}
+T {16 units, 8 Ib against 4 Ib} 640 1240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1550 0 0 {name=M36
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1520 0 0 {name=l97 lab=still}
+C {lab_pin.sym} 580 1550 0 0 {name=l98 lab=nbias}
+C {lab_pin.sym} 620 1580 0 0 {name=l99 lab=gnd}
+C {lab_pin.sym} 620 1550 0 0 {name=l100 lab=gnd}
+T {one unit, fast pull-down of still} 640 1490 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 750 1550 0 0 {name=C7
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 750 1520 0 0 {name=l101 lab=still}
+C {lab_pin.sym} 750 1580 0 0 {name=l102 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 1300 0 0 {name=M37
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1070 1330 0 0 {name=l103 lab=rise}
+C {lab_pin.sym} 1030 1300 0 0 {name=l104 lab=sense}
+C {lab_pin.sym} 1070 1270 0 0 {name=l105 lab=vrect}
+C {lab_pin.sym} 1070 1300 0 0 {name=l106 lab=vrect}
+T {one unit, Ib/2 against 2 Ib} 1090 1240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 1550 0 0 {name=M38
+l=16u
+w=1u
+ng=1
+m=2
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1070 1520 0 0 {name=l107 lab=rise}
+C {lab_pin.sym} 1030 1550 0 0 {name=l108 lab=nbias}
+C {lab_pin.sym} 1070 1580 0 0 {name=l109 lab=gnd}
+C {lab_pin.sym} 1070 1550 0 0 {name=l110 lab=gnd}
+T {two quarter units} 1090 1490 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1550 0 0 {name=C8
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 1200 1520 0 0 {name=l111 lab=rise}
+C {lab_pin.sym} 1200 1580 0 0 {name=l112 lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1300 0 0 {name=M39
 l=1u
 w=0.5u
 ng=1
@@ -334,11 +417,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 280 0 0 {name=l91 lab=clear}
-C {lab_pin.sym} 980 250 0 0 {name=l92 lab=ready}
-C {lab_pin.sym} 1020 220 0 0 {name=l93 lab=vrect}
-C {lab_pin.sym} 1020 250 0 0 {name=l94 lab=vrect}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 450 0 0 {name=M21
+C {lab_pin.sym} 1520 1330 0 0 {name=l113 lab=quiet}
+C {lab_pin.sym} 1480 1300 0 0 {name=l114 lab=rise}
+C {lab_pin.sym} 1520 1270 0 0 {name=l115 lab=vrect}
+C {lab_pin.sym} 1520 1300 0 0 {name=l116 lab=vrect}
+T {small inverter, rise rests at gnd} 1540 1240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1550 0 0 {name=M40
 l=1u
 w=0.5u
 ng=1
@@ -346,17 +430,122 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 420 0 0 {name=l95 lab=clear}
-C {lab_pin.sym} 980 450 0 0 {name=l96 lab=ready}
-C {lab_pin.sym} 1020 480 0 0 {name=l97 lab=gnd}
-C {lab_pin.sym} 1020 450 0 0 {name=l98 lab=gnd}
-T {clear restarts the delay} 1040 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1150 450 0 0 {name=C4
+C {lab_pin.sym} 1520 1520 0 0 {name=l117 lab=quiet}
+C {lab_pin.sym} 1480 1550 0 0 {name=l118 lab=rise}
+C {lab_pin.sym} 1520 1580 0 0 {name=l119 lab=gnd}
+C {lab_pin.sym} 1520 1550 0 0 {name=l120 lab=gnd}
+T {same as M39} 1540 1490 0 0 0.25 0.25 {}
+T {CLEAR, VRECT DOMAIN} 0 1760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=M20
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1930 0 0 {name=l121 lab=clear}
+C {lab_pin.sym} -20 1900 0 0 {name=l122 lab=ready}
+C {lab_pin.sym} 20 1870 0 0 {name=l123 lab=vrect}
+C {lab_pin.sym} 20 1900 0 0 {name=l124 lab=vrect}
+T {clear is high unless all four agree} 40 1840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1900 0 0 {name=M41
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1930 0 0 {name=l125 lab=clear}
+C {lab_pin.sym} 280 1900 0 0 {name=l126 lab=over}
+C {lab_pin.sym} 320 1870 0 0 {name=l127 lab=vrect}
+C {lab_pin.sym} 320 1900 0 0 {name=l128 lab=vrect}
+T {same as M20} 340 1840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1900 0 0 {name=M42
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1930 0 0 {name=l129 lab=clear}
+C {lab_pin.sym} 580 1900 0 0 {name=l130 lab=still}
+C {lab_pin.sym} 620 1870 0 0 {name=l131 lab=vrect}
+C {lab_pin.sym} 620 1900 0 0 {name=l132 lab=vrect}
+T {shortest, trips early on still} 640 1840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1900 0 0 {name=M43
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1930 0 0 {name=l133 lab=clear}
+C {lab_pin.sym} 880 1900 0 0 {name=l134 lab=quiet}
+C {lab_pin.sym} 920 1870 0 0 {name=l135 lab=vrect}
+C {lab_pin.sym} 920 1900 0 0 {name=l136 lab=vrect}
+T {same as M20} 940 1840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2150 0 0 {name=M21
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2120 0 0 {name=l137 lab=clear}
+C {lab_pin.sym} -20 2150 0 0 {name=l138 lab=ready}
+C {lab_pin.sym} 20 2180 0 0 {name=l139 lab=stage1}
+C {lab_pin.sym} 20 2150 0 0 {name=l140 lab=gnd}
+T {minimum size, four in series} 40 2090 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2250 0 0 {name=M44
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2220 0 0 {name=l141 lab=stage1}
+C {lab_pin.sym} -20 2250 0 0 {name=l142 lab=over}
+C {lab_pin.sym} 20 2280 0 0 {name=l143 lab=stage2}
+C {lab_pin.sym} 20 2250 0 0 {name=l144 lab=gnd}
+T {same as M21} 40 2190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2350 0 0 {name=M45
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2320 0 0 {name=l145 lab=stage2}
+C {lab_pin.sym} -20 2350 0 0 {name=l146 lab=still}
+C {lab_pin.sym} 20 2380 0 0 {name=l147 lab=stage3}
+C {lab_pin.sym} 20 2350 0 0 {name=l148 lab=gnd}
+T {same as M21} 40 2290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2450 0 0 {name=M46
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2420 0 0 {name=l149 lab=stage3}
+C {lab_pin.sym} -20 2450 0 0 {name=l150 lab=quiet}
+C {lab_pin.sym} 20 2480 0 0 {name=l151 lab=gnd}
+C {lab_pin.sym} 20 2450 0 0 {name=l152 lab=gnd}
+T {same as M21} 40 2390 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 300 2150 0 0 {name=C4
 model=cparasitic
 C=2f
 spiceprefix=X}
-C {lab_pin.sym} 1150 420 0 0 {name=l99 lab=clear}
-C {lab_pin.sym} 1150 480 0 0 {name=l100 lab=gnd}
+C {lab_pin.sym} 300 2120 0 0 {name=l153 lab=clear}
+C {lab_pin.sym} 300 2180 0 0 {name=l154 lab=gnd}
 T {DELAY AND OUTPUT, VOUT DOMAIN} 1400 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1420 150 0 0 {name=R6
 w=0.5e-6
@@ -367,9 +556,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1420 120 0 0 {name=l101 lab=vout}
-C {lab_pin.sym} 1420 180 0 0 {name=l102 lab=middle}
-T {RC of 1.8 us at tt} 1450 90 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1420 120 0 0 {name=l155 lab=vout}
+C {lab_pin.sym} 1420 180 0 0 {name=l156 lab=middle}
+T {RC of 0.9 us at tt} 1450 90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1420 250 0 0 {name=R7
 w=0.5e-6
 l=255u
@@ -379,17 +568,18 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1420 220 0 0 {name=l103 lab=middle}
-C {lab_pin.sym} 1420 280 0 0 {name=l104 lab=delay}
+C {lab_pin.sym} 1420 220 0 0 {name=l157 lab=middle}
+C {lab_pin.sym} 1420 280 0 0 {name=l158 lab=delay}
+T {same as R6} 1450 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1420 450 0 0 {name=C2
 model=cap_cmim
-w=29u
-l=29u
+w=20.5u
+l=20.5u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1420 420 0 0 {name=l105 lab=delay}
-C {lab_pin.sym} 1420 480 0 0 {name=l106 lab=gnd}
-T {about 1.3 pF, keeps 1.2 us at fast_hot} 1450 390 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1420 420 0 0 {name=l159 lab=delay}
+C {lab_pin.sym} 1420 480 0 0 {name=l160 lab=gnd}
+T {about 0.65 pF, 0.6 us at fast_hot} 1450 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 450 0 0 {name=M22
 l=0.45u
 w=1u
@@ -398,10 +588,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 420 0 0 {name=l107 lab=delay}
-C {lab_pin.sym} 1680 450 0 0 {name=l108 lab=clear}
-C {lab_pin.sym} 1720 480 0 0 {name=l109 lab=gnd}
-C {lab_pin.sym} 1720 450 0 0 {name=l110 lab=gnd}
+C {lab_pin.sym} 1720 420 0 0 {name=l161 lab=delay}
+C {lab_pin.sym} 1680 450 0 0 {name=l162 lab=clear}
+C {lab_pin.sym} 1720 480 0 0 {name=l163 lab=gnd}
+C {lab_pin.sym} 1720 450 0 0 {name=l164 lab=gnd}
 T {empties C2 in tens of ns} 1740 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 100 0 0 {name=M23
 l=0.45u
@@ -411,10 +601,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 130 0 0 {name=l111 lab=pullup}
-C {lab_pin.sym} 1980 100 0 0 {name=l112 lab=delay}
-C {lab_pin.sym} 2020 70 0 0 {name=l113 lab=vout}
-C {lab_pin.sym} 2020 100 0 0 {name=l114 lab=vout}
+C {lab_pin.sym} 2020 130 0 0 {name=l165 lab=pullup}
+C {lab_pin.sym} 1980 100 0 0 {name=l166 lab=delay}
+C {lab_pin.sym} 2020 70 0 0 {name=l167 lab=vout}
+C {lab_pin.sym} 2020 100 0 0 {name=l168 lab=vout}
+T {stacked to limit the crowbar current} 2040 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 250 0 0 {name=M24
 l=0.45u
 w=1u
@@ -423,23 +614,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 280 0 0 {name=l115 lab=hold}
-C {lab_pin.sym} 1980 250 0 0 {name=l116 lab=delay}
-C {lab_pin.sym} 2020 220 0 0 {name=l117 lab=pullup}
-C {lab_pin.sym} 2020 250 0 0 {name=l118 lab=vout}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 150 0 0 {name=M25
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2320 180 0 0 {name=l119 lab=pullup}
-C {lab_pin.sym} 2280 150 0 0 {name=l120 lab=hold}
-C {lab_pin.sym} 2320 120 0 0 {name=l121 lab=gnd}
-C {lab_pin.sym} 2320 150 0 0 {name=l122 lab=vout}
-T {hysteresis feedback} 2340 90 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2020 280 0 0 {name=l169 lab=hold}
+C {lab_pin.sym} 1980 250 0 0 {name=l170 lab=delay}
+C {lab_pin.sym} 2020 220 0 0 {name=l171 lab=pullup}
+C {lab_pin.sym} 2020 250 0 0 {name=l172 lab=vout}
+T {same as M23} 2040 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 400 0 0 {name=M27
 l=0.45u
 w=0.5u
@@ -448,10 +627,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 370 0 0 {name=l123 lab=hold}
-C {lab_pin.sym} 1980 400 0 0 {name=l124 lab=delay}
-C {lab_pin.sym} 2020 430 0 0 {name=l125 lab=pulldown}
-C {lab_pin.sym} 2020 400 0 0 {name=l126 lab=gnd}
+C {lab_pin.sym} 2020 370 0 0 {name=l173 lab=hold}
+C {lab_pin.sym} 1980 400 0 0 {name=l174 lab=delay}
+C {lab_pin.sym} 2020 430 0 0 {name=l175 lab=pulldown}
+C {lab_pin.sym} 2020 400 0 0 {name=l176 lab=gnd}
+T {stacked like M23 and M24} 2040 340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 550 0 0 {name=M26
 l=0.45u
 w=0.5u
@@ -460,23 +640,46 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 520 0 0 {name=l127 lab=pulldown}
-C {lab_pin.sym} 1980 550 0 0 {name=l128 lab=delay}
-C {lab_pin.sym} 2020 580 0 0 {name=l129 lab=gnd}
-C {lab_pin.sym} 2020 550 0 0 {name=l130 lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 500 0 0 {name=M28
-l=2u
+C {lab_pin.sym} 2020 520 0 0 {name=l177 lab=pulldown}
+C {lab_pin.sym} 1980 550 0 0 {name=l178 lab=delay}
+C {lab_pin.sym} 2020 580 0 0 {name=l179 lab=gnd}
+C {lab_pin.sym} 2020 550 0 0 {name=l180 lab=gnd}
+T {same as M27} 2040 490 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 300 0 0 {name=M28
+l=1u
 w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 470 0 0 {name=l131 lab=pulldown}
-C {lab_pin.sym} 2280 500 0 0 {name=l132 lab=hold}
-C {lab_pin.sym} 2320 530 0 0 {name=l133 lab=vout}
-C {lab_pin.sym} 2320 500 0 0 {name=l134 lab=gnd}
-T {long, weak feedback at the trip} 2340 440 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2320 270 0 0 {name=l181 lab=delay}
+C {lab_pin.sym} 2280 300 0 0 {name=l182 lab=hold}
+C {lab_pin.sym} 2320 330 0 0 {name=l183 lab=feedback}
+C {lab_pin.sym} 2320 300 0 0 {name=l184 lab=gnd}
+T {hysteresis, only while hold is high} 2340 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2450 300 0 0 {name=C9
+model=cap_cmim
+w=5u
+l=5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2450 270 0 0 {name=l185 lab=hold}
+C {lab_pin.sym} 2450 330 0 0 {name=l186 lab=gnd}
+T {slows hold so that the solver follows the release} 2480 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 550 0 0 {name=M25
+l=16u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 520 0 0 {name=l187 lab=feedback}
+C {lab_pin.sym} 2280 550 0 0 {name=l188 lab=nbias}
+C {lab_pin.sym} 2320 580 0 0 {name=l189 lab=gnd}
+C {lab_pin.sym} 2320 550 0 0 {name=l190 lab=gnd}
+T {quarter unit limits the feedback} 2340 490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 100 0 0 {name=M29
 l=0.45u
 w=1u
@@ -485,11 +688,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 130 0 0 {name=l135 lab=series}
-C {lab_pin.sym} 2680 100 0 0 {name=l136 lab=under}
-C {lab_pin.sym} 2720 70 0 0 {name=l137 lab=vout}
-C {lab_pin.sym} 2720 100 0 0 {name=l138 lab=vout}
-T {under reaches vrect, so M29 is fully off} 2740 40 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2720 130 0 0 {name=l191 lab=series}
+C {lab_pin.sym} 2680 100 0 0 {name=l192 lab=clear}
+C {lab_pin.sym} 2720 70 0 0 {name=l193 lab=vout}
+C {lab_pin.sym} 2720 100 0 0 {name=l194 lab=vout}
+T {clear reaches vrect, so M29 is fully off} 2740 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 250 0 0 {name=M30
 l=0.45u
 w=1u
@@ -498,10 +701,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 280 0 0 {name=l139 lab=rst_n}
-C {lab_pin.sym} 2680 250 0 0 {name=l140 lab=hold}
-C {lab_pin.sym} 2720 220 0 0 {name=l141 lab=series}
-C {lab_pin.sym} 2720 250 0 0 {name=l142 lab=vout}
+C {lab_pin.sym} 2720 280 0 0 {name=l195 lab=rst_n}
+C {lab_pin.sym} 2680 250 0 0 {name=l196 lab=hold}
+C {lab_pin.sym} 2720 220 0 0 {name=l197 lab=series}
+C {lab_pin.sym} 2720 250 0 0 {name=l198 lab=vout}
+T {same as M29} 2740 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 450 0 0 {name=M31
 l=0.45u
 w=0.5u
@@ -510,10 +714,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 420 0 0 {name=l143 lab=rst_n}
-C {lab_pin.sym} 2680 450 0 0 {name=l144 lab=under}
-C {lab_pin.sym} 2720 480 0 0 {name=l145 lab=gnd}
-C {lab_pin.sym} 2720 450 0 0 {name=l146 lab=gnd}
+C {lab_pin.sym} 2720 420 0 0 {name=l199 lab=rst_n}
+C {lab_pin.sym} 2680 450 0 0 {name=l200 lab=clear}
+C {lab_pin.sym} 2720 480 0 0 {name=l201 lab=gnd}
+C {lab_pin.sym} 2720 450 0 0 {name=l202 lab=gnd}
+T {pulls rst_n low on clear} 2740 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 450 0 0 {name=M32
 l=0.45u
 w=0.5u
@@ -522,13 +727,14 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 420 0 0 {name=l147 lab=rst_n}
-C {lab_pin.sym} 2980 450 0 0 {name=l148 lab=hold}
-C {lab_pin.sym} 3020 480 0 0 {name=l149 lab=gnd}
-C {lab_pin.sym} 3020 450 0 0 {name=l150 lab=gnd}
+C {lab_pin.sym} 3020 420 0 0 {name=l203 lab=rst_n}
+C {lab_pin.sym} 2980 450 0 0 {name=l204 lab=hold}
+C {lab_pin.sym} 3020 480 0 0 {name=l205 lab=gnd}
+C {lab_pin.sym} 3020 450 0 0 {name=l206 lab=gnd}
+T {pulls rst_n low on hold} 3040 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 3150 450 0 0 {name=C5
 model=cparasitic
 C=3f
 spiceprefix=X}
-C {lab_pin.sym} 3150 420 0 0 {name=l151 lab=rst_n}
-C {lab_pin.sym} 3150 480 0 0 {name=l152 lab=gnd}
+C {lab_pin.sym} 3150 420 0 0 {name=l207 lab=rst_n}
+C {lab_pin.sym} 3150 480 0 0 {name=l208 lab=gnd}

@@ -14,3 +14,5 @@ loads at 1.25 times the diodes). Reset now releases near 95% on the way up, stil
 output of 96%, and asserts near 93% on the way down. The first fade fell by 21 mV/us, fast enough that the
 loop itself sagged 3% behind it. A tag moving away from the reader changes vrect far more slowly, so the
 bench now fades over 200 us. The fade then gives 8.9% at tt in the 1.0 V range.
+
+The cross-coupled loads were later removed (see the note on slow ramps stopped at the reset trips), so the comparator now trips at the 94% tap in both directions and any trip restarts the delay. From the schematic, `signoff sim signoff/binharv.toml startup --corner CORNER --samples 0 -j 2` gives a fade error of 8.7% at tt, 8.3% at slow_cold and 8.5% at fast_hot. In the 1.0 V range the headroom detector still sets the assertion, at a vrect of about 0.95 V.
