@@ -1,6 +1,6 @@
 # Reset on a carrier loss
 
-When the reader's carrier stops, the rectifier stops feeding vrect and the storage capacitor discharges into the regulator and its load. We first asserted reset only through the fpor comparator and the headroom detector. That was far too late. With the rectifier's current cut at tt, the output was 10% low after 0.22 us at 40 uA, but rst_n fell only after 0.65 us, with vout 26.6% low. At no load it fell with vout 15.9% low, and at slow_cold in the 1.2 V range with 40 uA it fell with vout 74.9% low.
+When the reader's carrier stops, the rectifier stops feeding vrect and the storage capacitor discharges into the regulator and its load. We first asserted reset only through the fpor comparator and the headroom detector. That was far too late. With the rectifier's current cut (profile 3 of the startup bench), the first reset block let rst_n fall only with vout 26.8% low at tt, 40 uA and the 1.2 V range, 0.66 us after the cut, while the output was already 10% low after 0.22 us. At no load it fell with vout 16.0% low. These figures are from the schematic, with `signoff sim signoff/binharv.toml startup --corner tt --samples 0 -j 2 --at profile=3`. In a scratch copy of the same profile at slow_cold, in the 1.2 V range with 40 uA, rst_n fell with vout 74.9% low.
 
 Two effects hide the loss from the comparator. vref follows the slope of vrect (it sags 8% while vrect falls by 0.18 V in 0.2 us), the loop follows vref and fpor follows the loop, so fpor and vref fall together. At no load the amplifier cannot slew the gate down as fast as vrect falls, so the pass device turns off and vout falls while vrect is still 0.5 V above it. A detector of vrect against vout plus the dropout would therefore be late as well, and at slow_cold it would not work at all, since vrect sits only 20 mV above vout at 40 uA in steady state.
 
@@ -24,12 +24,15 @@ The output drop when rst_n fell, in a scratch copy of the carrier-loss profile r
 | still node | tt, 40 uA | slow_cold, 1.2 V range, 40 uA |
 |---|---|---|
 | copy 2u/4u, quarter-unit sink | 13.7% to 16.1% | not run |
-| copy 1u/2u, NAND inputs 0.5/0.5 um | 8.8% to 10.3% | not run |
-| copy 2u/1u, half-unit sink | 7.9% to 9.3% | 9.5% |
-| 8 short units, half-unit sink | 5.1% to 6.1% | 8.2% |
-| 16 short units, one-unit sink (kept) | 3.0% to 3.5% | 6.4% |
+| copy 1u/2u, smaller inputs on the clear gate | 8.8% to 10.3% | not run |
+| copy 2u/1u of a 2u/4u diode, half-unit sink | 7.9% to 9.3% | not run |
+| 8 units of 0.5/1 um, half-unit sink | 5.1% to 6.1% | 9.5% |
+| 8 units of 0.5/0.5 um, half-unit sink | not run | 8.2% |
+| 16 units of 0.5/0.5 um, one-unit sink (kept) | 3.0% to 3.5% | 6.4% |
 
-The copy and the diode must be made of the same unit device. A copy of different length (2u/1u against 1u/4u) gave a current ratio of 1.7 instead of 4 and left the still node with almost no margin.
+The still node keeps a factor of two in current between its copy and its sink in steady state. In ten mismatch samples at tt in both ranges (`signoff sim signoff/binharv.toml startup --corner tt --samples 10 -j 2 --at profile=0`, schematic) every run released, with a worst release error of 3.2%.
+
+The copy and the diode must be made of the same unit device. Copies of another length or width fell well short of their W/L ratio (about 1.5 instead of 4 for a 4u/1u copy of a 1u/1u diode) and left the still node with almost no margin.
 
 ## Result
 

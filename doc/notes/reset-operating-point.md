@@ -17,4 +17,4 @@ Each part that runs from vout, or that adds a regenerative loop, takes some of t
 
 A lasting fix will need either a reset block whose vout-domain part has no bistable stage while vout is still low, or a loop bench that starts Newton from a known state. Neither is done yet.
 
-The counts above were taken with the first reset block. Its comparator no longer latches and the Schmitt inverter on vout no longer has its own feedback, which removes two of the bistable stages, but the counts have not been repeated.
+The counts above were taken with the first reset block. Its comparator no longer latches and the Schmitt inverter on vout no longer has its own feedback, which removes two of the bistable stages, but the counts have not been repeated. With the new block, `signoff sim signoff/binharv.toml loop --corner tt --samples 0 -j 2` still falls back on the transient operating point in all four runs, and each of them converges (phase margin 70 to 81 degrees, from the schematic).
