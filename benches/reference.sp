@@ -5,7 +5,9 @@
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 
 * SUPPLY, RAMPED THROUGH A SOURCE RESISTANCE
-Vsupply supply 0 dc {vdd} pwl(0 0 2u {vdd})
+.param drop=0
+.param low={max(vdd - 0.5, 1.1)}
+Vsupply supply 0 dc {vdd} pwl(0 0 2u {vdd} 10u {vdd} 10.5u {drop > 0.5 ? low : vdd} 16u {drop > 0.5 ? low : vdd})
 Rsource supply vrect 10k
 
 * TRIM STRAPS
@@ -30,7 +32,7 @@ xunit unit nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1
 
 .control
 set num_threads=1
-save v(vref) i(vsupply) i(vunit)
+save v(vref) v(vrect) i(vsupply) i(vunit)
 tran 5n 10u 0 10n
 
 * START-UP AND IDLE FIGURES AT THE CORNER
@@ -39,11 +41,42 @@ let outside = abs(v(vref) - final) gt 0.01*final
 let late = time * outside
 let vref_v = final
 let vref_settle_us = vecmax(late)*1e6
-print vref_v vref_settle_us
+let vref_peak_pct = 100*(vecmax(v(vref))/final - 1)
+print vref_v vref_settle_us vref_peak_pct
 linearize i(vsupply) i(vunit)
 let iref_ua = -1e6*mean(i(vsupply)[1600,2000])
 let nbias_ua = -1e6*mean(i(vunit)[1600,2000])
 print iref_ua nbias_ua
+
+* HEADROOM AGAINST A DC VRECT
+dc vsupply 2.05 0.95 -0.005
+let inside = (v(vrect) ge 1.0) * (v(vrect) le 2.0)
+let upper = (v(vrect) ge 1.3) * (v(vrect) le 2.0)
+if vecmin(v(vref) + 10*(1 - inside)) < 0.5
+  echo "error: reference not running over the DC sweep"
+  quit 1
+end
+let low_index = vecmax((v(vrect) ge 1.0)*vector(length(v(vref))))
+let vref_at_1v0 = v(vref)[low_index]
+let spread_all = vecmax(v(vref)*inside) - vecmin(v(vref) + 10*(1 - inside))
+let spread_upper = vecmax(v(vref)*upper) - vecmin(v(vref) + 10*(1 - upper))
+let vref_line_pct = 100*spread_all/vecmax(v(vref)*inside)
+let vref_line13_pct = 100*spread_upper/vecmax(v(vref)*upper)
+echo "vref_at_1v0 = $&vref_at_1v0"
+echo "vref_line_pct = $&vref_line_pct"
+echo "vref_line13_pct = $&vref_line13_pct"
+
+* LINE STEP, VRECT DOWN BY 0.5 V IN 0.5 US, NO LOWER THAN 1.1 V
+alterparam drop=1
+reset
+tran 5n 16u 0 10n
+linearize v(vref)
+let step_index = floor(10u/(time[1] - time[0]))
+let before = v(vref)[step_index]
+let after = v(vref)[step_index, length(v(vref)) - 1]
+let vref_step_dip_pct = 100*(1 - vecmin(after)/before)
+echo "vref_step_dip_pct = $&vref_step_dip_pct"
+alterparam drop=0
 
 * DRIFT AT CODES 4, 8 AND 12
 foreach setting 4 8 12

@@ -14,8 +14,8 @@ C {iopin.sym} -400 -240 0 0 {name=p7 lab=vref}
 C {iopin.sym} -400 -180 0 0 {name=p8 lab=nbias}
 T {BETA MULTIPLIER CORE} 0 -760 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=M1
-l=2u
-w=4u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -25,10 +25,10 @@ C {lab_pin.sym} 20 -570 0 0 {name=l1 lab=pgate}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=pgate}
 C {lab_pin.sym} 20 -630 0 0 {name=l3 lab=vrect}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=vrect}
-T {mirror diode, wide for 0.8 V Vsg at slow_cold} 40 -660 0 0 0.25 0.25 {}
+T {mirror diode, 32 um2 against core mismatch} 40 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=M2
-l=2u
-w=4u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -40,8 +40,8 @@ C {lab_pin.sym} 320 -630 0 0 {name=l7 lab=vrect}
 C {lab_pin.sym} 320 -600 0 0 {name=l8 lab=vrect}
 T {same as M1} 340 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -600 0 0 {name=M3
-l=2u
-w=5.3u
+l=4u
+w=10.6u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -53,8 +53,8 @@ C {lab_pin.sym} 620 -630 0 0 {name=l11 lab=vrect}
 C {lab_pin.sym} 620 -600 0 0 {name=l12 lab=vrect}
 T {1.33 x core current, 0.25 uA at tt} 640 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=M4
-l=2u
-w=4u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -103,6 +103,15 @@ m=1
 C {lab_pin.sym} 20 -230 0 0 {name=l25 lab=degen}
 C {lab_pin.sym} 20 -170 0 0 {name=l26 lab=gnd}
 T {70 mV PTAT drop} 50 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C4
+model=cap_cmim
+w=6.22u
+l=6.22u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 200 -230 0 0 {name=l145 lab=vrect}
+C {lab_pin.sym} 200 -170 0 0 {name=l146 lab=degen}
+T {ramp current into R1, offsets the charging of pgate and copy} 230 -260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -350 0 0 {name=M7
 l=4u
 w=1u
@@ -174,7 +183,7 @@ C {lab_pin.sym} 920 100 0 0 {name=l46 lab=gnd}
 T {deep weak inversion, CTAT Vgs} 940 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 920 250 0 0 {name=R2
 w=0.5e-6
-l=138.3u
+l=138.92u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -186,7 +195,7 @@ C {lab_pin.sym} 920 280 0 0 {name=l48 lab=stack2}
 T {PTAT drop cancelling the drift of M10} 950 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 920 350 0 0 {name=R3
 w=0.5e-6
-l=138.3u
+l=138.92u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -223,8 +232,8 @@ C {lab_pin.sym} 1520 130 0 0 {name=l57 lab=gnd}
 C {lab_pin.sym} 1520 100 0 0 {name=l58 lab=gnd}
 T {same as M11} 1540 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -150 0 0 {name=M13
-l=2u
-w=2u
+l=5u
+w=5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -234,12 +243,12 @@ C {lab_pin.sym} 1520 -120 0 0 {name=l59 lab=copy}
 C {lab_pin.sym} 1480 -150 0 0 {name=l60 lab=copy}
 C {lab_pin.sym} 1520 -180 0 0 {name=l61 lab=vrect}
 C {lab_pin.sym} 1520 -150 0 0 {name=l62 lab=vrect}
-T {small to keep copy fast} 1540 -210 0 0 0.25 0.25 {}
+T {copy diode, 25 um2 units for matching} 1540 -210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -150 0 0 {name=M14
-l=2u
-w=2u
+l=5u
+w=5u
 ng=1
-m=2
+m=3
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -247,10 +256,10 @@ C {lab_pin.sym} 1820 -120 0 0 {name=l63 lab=zero}
 C {lab_pin.sym} 1780 -150 0 0 {name=l64 lab=copy}
 C {lab_pin.sym} 1820 -180 0 0 {name=l65 lab=vrect}
 C {lab_pin.sym} 1820 -150 0 0 {name=l66 lab=vrect}
-T {2 x M13} 1840 -210 0 0 0.25 0.25 {}
+T {3 x M13, 0.28 uA into the zero string} 1840 -210 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1820 100 0 0 {name=R4
 w=0.5e-6
-l=264.2u
+l=176.14u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -262,7 +271,7 @@ C {lab_pin.sym} 1820 130 0 0 {name=l68 lab=zero1}
 T {sets the copy current from zero} 1850 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1820 200 0 0 {name=R5
 w=0.5e-6
-l=264.2u
+l=176.14u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -273,7 +282,7 @@ C {lab_pin.sym} 1820 170 0 0 {name=l69 lab=zero1}
 C {lab_pin.sym} 1820 230 0 0 {name=l70 lab=zero2}
 C {sg13g2_pr/rhigh.sym} 1820 300 0 0 {name=R6
 w=0.5e-6
-l=264.2u
+l=176.14u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -284,7 +293,7 @@ C {lab_pin.sym} 1820 270 0 0 {name=l71 lab=zero2}
 C {lab_pin.sym} 1820 330 0 0 {name=l72 lab=zero3}
 C {sg13g2_pr/rhigh.sym} 1820 400 0 0 {name=R7
 w=0.5e-6
-l=264.2u
+l=176.14u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -295,8 +304,8 @@ C {lab_pin.sym} 1820 370 0 0 {name=l73 lab=zero3}
 C {lab_pin.sym} 1820 430 0 0 {name=l74 lab=gnd}
 T {OUTPUT STRING AND TRIM} 2100 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -150 0 0 {name=M15
-l=2u
-w=2u
+l=5u
+w=5u
 ng=1
 m=4
 model=sg13_hv_pmos
@@ -306,7 +315,7 @@ C {lab_pin.sym} 2120 -120 0 0 {name=l75 lab=vref}
 C {lab_pin.sym} 2080 -150 0 0 {name=l76 lab=copy}
 C {lab_pin.sym} 2120 -180 0 0 {name=l77 lab=vrect}
 C {lab_pin.sym} 2120 -150 0 0 {name=l78 lab=vrect}
-T {4 x M13, 0.37 uA keeps vref settling fast} 2140 -210 0 0 0.25 0.25 {}
+T {4 x M13, the M15 to M14 ratio sets vref} 2140 -210 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2250 -150 0 0 {name=C3
 model=cparasitic
 C=5f
