@@ -232,8 +232,8 @@ C {lab_pin.sym} 1520 130 0 0 {name=l57 lab=gnd}
 C {lab_pin.sym} 1520 100 0 0 {name=l58 lab=gnd}
 T {same as M11} 1540 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -150 0 0 {name=M13
-l=5u
-w=5u
+l=4.5u
+w=4.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -243,10 +243,10 @@ C {lab_pin.sym} 1520 -120 0 0 {name=l59 lab=copy}
 C {lab_pin.sym} 1480 -150 0 0 {name=l60 lab=copy}
 C {lab_pin.sym} 1520 -180 0 0 {name=l61 lab=vrect}
 C {lab_pin.sym} 1520 -150 0 0 {name=l62 lab=vrect}
-T {copy diode, 25 um2 units for matching} 1540 -210 0 0 0.25 0.25 {}
+T {copy diode, 20 um2 units for matching} 1540 -210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -150 0 0 {name=M14
-l=5u
-w=5u
+l=4.5u
+w=4.5u
 ng=1
 m=3
 model=sg13_hv_pmos
@@ -304,8 +304,8 @@ C {lab_pin.sym} 1820 370 0 0 {name=l73 lab=zero3}
 C {lab_pin.sym} 1820 430 0 0 {name=l74 lab=gnd}
 T {OUTPUT STRING AND TRIM} 2100 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -150 0 0 {name=M15
-l=5u
-w=5u
+l=4.5u
+w=4.5u
 ng=1
 m=4
 model=sg13_hv_pmos
