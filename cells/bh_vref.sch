@@ -110,8 +110,20 @@ l=6.22u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l145 lab=vrect}
-C {lab_pin.sym} 200 -170 0 0 {name=l146 lab=degen}
+C {lab_pin.sym} 200 -170 0 0 {name=l146 lab=inject}
 T {ramp current into R1, offsets the charging of pgate and copy} 230 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 220 -100 0 0 {name=R16
+w=0.5e-6
+l=37u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 220 -130 0 0 {name=l147 lab=inject}
+C {lab_pin.sym} 220 -70 0 0 {name=l148 lab=degen}
+T {limits a supply step into degen, so the transient operating point converges} 250 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -350 0 0 {name=M7
 l=4u
 w=1u
