@@ -114,7 +114,7 @@ C {lab_pin.sym} 200 -170 0 0 {name=l146 lab=inject}
 T {ramp current into R1, offsets the charging of pgate and copy} 230 -260 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 220 -100 0 0 {name=R16
 w=0.5e-6
-l=37u
+l=100u
 model=rhigh
 body=gnd
 spiceprefix=X
