@@ -8,7 +8,7 @@ The startup bench (`signoff sim signoff/binharv.toml startup --corner CORNER --s
 |---|---|---|---|
 | tt | 0.001% | 0.003% | 0% |
 | slow_cold | 0.02% | 0.001% | 0% |
-| fast_hot | 10.6% | 11.4% | 5.3% and 5.7% |
+| fast_hot | 10.5% | 11.4% | 5.3% and 5.8% |
 
 The last column comes from a scratch copy of the startup deck with a print of v(xreg.vref) added. At fast_hot about half of the overshoot is the reference's and the rest comes from the start-up paths of bh_pass. Before this work the same column read 11.5% and 13.8% at fast_hot and 11.6% and 16.0% at tt.
 
