@@ -38,24 +38,45 @@ foreach {name process temp vdd res cap words} $crossings {
 close $channel
 
 # RUNS
+# Each run's figures are read from its own log, as the deck printed them, with any error it reported.
+proc run_lines {folder} {
+    set lines {}
+    foreach log [lsort [glob -nocomplain -directory $folder -type f */*/run.log]] {
+        set figures {}
+        set problems {}
+        set channel [open $log r]
+        foreach line [split [read $channel] "\n"] {
+            set line [string trim $line]
+            if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+                lappend figures "$name=[format %.4g $value]"
+            } elseif {[regexp -nocase {^error|timestep too small} $line]} {
+                lappend problems $line
+            }
+        }
+        close $channel
+        set run [file tail [file dirname $log]]
+        lappend lines "    $run: [join $figures {, }]"
+        foreach problem $problems {
+            lappend lines "    $run: $problem"
+        }
+    }
+    return $lines
+}
+
 set sections {}
 foreach {name process temp vdd res cap words} $crossings {
     set lines {}
     foreach {bench conditions blocks} $benches {
-        set command [list signoff sim $config $bench --corner $name --samples 0 -j $jobs \
-            --out [file join build crossings $name $bench]]
+        set out [file join build crossings $name [join [concat $bench $conditions] _]]
+        file delete -force $out
+        set command [list signoff sim $config $bench --corner $name --samples 0 -j $jobs --out $out]
         foreach condition $conditions {
             lappend command --at $condition
         }
         puts "crossings: $name $bench $conditions"
-        set status [catch {exec {*}$command 2>@1} output]
-        lappend lines "" "$bench $conditions ($blocks)[expr {$status ? ", signoff sim exited with an error" : ""}]:"
-        foreach line [split $output "\n"] {
-            if {[string match "Not a sign-off*" $line]} {
-                continue
-            }
-            lappend lines "    $line"
-        }
+        catch {exec {*}$command 2>@1}
+        lappend lines "" "$bench $conditions ($blocks):"
+        lappend lines {*}[run_lines [file join $out spec]]
     }
     lappend sections $name $words $process $temp $vdd $res $lines
 }
@@ -69,8 +90,8 @@ set report [list \
     "" \
     "Each block's shortest bench was run once at the crossings of the specification's ranges, from the" \
     "netlists that the build makes (schematics, and the extracted layout of the drawn cells). The lines" \
-    "below are what \`\`signoff sim\`\` printed for each run, rows missed and runs that failed included." \
-    "A row named here is the sign-off row of the same name, judged at a corner that CI does not run."]
+    "below are the figures that each run printed, with every error it reported. No row is judged here;" \
+    "doc/notes/crossings.md compares them with the rows."]
 foreach {name words process temp vdd res lines} $sections {
     lappend report "" $name [string repeat - [string length $name]] "" \
         "$words: $process transistors, $temp C, vdd $vdd V, resistors and capacitors $res." "" "::"

@@ -39,14 +39,22 @@ set num_threads=1
 * Newton fails in the 1.0 V range at no load, on the reset block's Schmitt inverter that runs from vout,
 * and ngspice then takes the end of a power-up transient from zero instead. Its default of 10 us ends
 * inside the start-up overshoot, and its 100 ns first step fails in some mismatch samples.
+* The source is corrected until vrect is within 2 mV of vdd, six operating points at most, because a
+* point reached by that transient can draw a different current from the one before.
 optran 1 1 1 10n 100u 0
-op
-let vrect_error = v(nvdd) - v(vrect)
-alter vsup dc = v(src) + vrect_error
-op
-let vrect_error = v(nvdd) - v(vrect)
-alter vsup dc = v(src) + vrect_error
-op
+let corrections = 0
+let vrect_error = 1
+let source_v = 0
+while corrections < 6
+  op
+  let const.vrect_error = v(nvdd) - v(vrect)
+  let const.source_v = v(src) + const.vrect_error
+  if abs(const.vrect_error) < 2m
+    break
+  end
+  alter vsup dc = $&const.source_v
+  let const.corrections = const.corrections + 1
+end
 let vrect_v = v(vrect)
 let vout_v = v(vout)
 let gate_v = v(gate)
