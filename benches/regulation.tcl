@@ -160,8 +160,9 @@ proc trim::search {} {
 }
 
 # RF POINT
-# ngspice can lose the operating point at one start of vrect and find it a millivolt away, so a run
-# that fails is repeated in a fresh process from a start moved by 1 mV, three times at most.
+# ngspice can lose the operating point at one start of vrect and find it at another, so a run that
+# fails is repeated in a fresh process from a start 20 mV and then 40 mV lower, three times at most.
+# The starting fit comes from tt, and the slow corner settles below it.
 proc trim::rf_point {code} {
     global env
     variable folder
@@ -170,7 +171,7 @@ proc trim::rf_point {code} {
             "Binharv regulation at the trimmed code" \
             [trim::header ""] \
             ".include $env(SIGNOFF_NETLIST)" \
-            ".param code=$code start_offset=[expr {1e-3 * ($attempt - 1)}]" \
+            ".param code=$code start_offset=[expr {-0.02 * ($attempt - 1)}]" \
             [trim::expand spice/bh_reg.spice] \
             [trim::expand spice/binharv.spice] \
             [trim::expand benches/antenna.inc] \

@@ -29,6 +29,14 @@ code while the loop regulates.
 ## Repeated RF runs
 
 A steady-state run whose first operating point fails is repeated in a fresh ngspice process from a
-start of vrect 1 mV higher, at most three times, and the bench prints the attempt that gave the
+start of vrect 20 mV and then 40 mV lower, at most three times, and the bench prints the attempt that gave the
 figures (rf_attempts). Any error in a run's log voids that attempt, including one that the deck's
 own retry would have survived.
+
+Neither helps at slow_cold, 3.6 Vpp, in the 1.0 V range. With starts 1 mV apart and then with starts
+of 1.047, 1.027 and 1.007 V, each with the deck's own three retries 1 mV apart, every operating point
+fell to the transient fallback and lost vrect (0.09 to 0.47 V), so that point still has no figure
+(`signoff sim signoff/binharv.toml regulation --corner slow_cold --samples 0 --at vin_pp=3.6 --at
+range12=0 --at iload=20e-6`, schematic). The function bench's run of the regulator at slow_cold with a
+forced vrect near 1.0 V gives 0.991 V, so the circuit regulates there. The missing piece is an
+operating point of the whole front end with vrect near 1.0 V at slow_cold.
