@@ -37,6 +37,7 @@ Neither helps at slow_cold, 3.6 Vpp, in the 1.0 V range. With starts 1 mV apart 
 of 1.047, 1.027 and 1.007 V, each with the deck's own three retries 1 mV apart, every operating point
 fell to the transient fallback and lost vrect (0.09 to 0.47 V), so that point still has no figure
 (`signoff sim signoff/binharv.toml regulation --corner slow_cold --samples 0 --at vin_pp=3.6 --at
-range12=0 --at iload=20e-6`, schematic). The function bench's run of the regulator at slow_cold with a
-forced vrect near 1.0 V gives 0.991 V, so the circuit regulates there. The missing piece is an
+range12=0 --at iload=20e-6`, schematic). The function bench at the same point, code 8, reached a steady
+state at 0.991 V from a vrect of 1.002 V (doc/notes/ldo-low-range-dropout.md), so the circuit
+regulates there. The missing piece is an
 operating point of the whole front end with vrect near 1.0 V at slow_cold.
