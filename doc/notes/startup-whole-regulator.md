@@ -1,0 +1,28 @@
+# Start-up of the repaired regulator
+
+The reference, the pass device and the reset block were repaired on their own and then put together.
+The whole sign-off run of the combined circuit (`signoff run signoff/binharv.toml`, schematic except
+the drawn bh_cstore, bh_div and bh_ota) gave these start-up figures against the rows:
+
+| row | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| startup_settle, at most 5 us | 3.02 to 3.38 us | 4.99 to 5.27 us | 2.21 to 2.58 us |
+| startup_overshoot, at most 5% | 0.01% | 0.04% | 7.5 to 9.0% |
+| reset_slow_ramp, at most 10% | 3.0% | 1.8% | 3.4% |
+
+- **Slow ramp met.** The reset block now holds reset while vrect still rises faster than about
+  0.17 V/us and restarts its delay on every trip, so the ringing of the start-up paths after the
+  stall at 0.95 V is over before release. The same row gave 20.1% with the new pass device and the
+  old reset block.
+- **Settling at slow_cold missed.** With the reference no longer overshooting and the pass device four
+  times wider, vout creeps up after release at slow_cold, and the 1.0 V range is 4% from final only at
+  5.27 us. The reference alone had given 4.66 us with the earlier pass device.
+- **Overshoot at fast_hot missed.** About half comes from vref's spike when the core starts
+  (doc/notes/reference-start-up-spike.md) and the rest from the gate of the wider pass device, which
+  the pull-up does not hold during the 2 us ramp.
+
+The loop bench's mismatch run also lost two of 40 samples (1 and 5, 40 uA, 1.0 V range), whose
+operating points fail in ngspice's transient fallback with "timestep too small". Ramping the
+supplies in that fallback over 2 us (`optran 1 1 1 10n 100u 2u`) made all ten samples of that
+condition fail and left the nominal point out of regulation, so the bench keeps its unramped
+fallback.
