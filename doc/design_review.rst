@@ -118,3 +118,80 @@ eased. The last column says which bench or row covers the case and whether it ha
      - The regulation bench's tester comparator sits at the target plus half a step, so each run ends
        on the highest code not above it (run by CI). sar_tb is not built yet (pending, with this rule in
        its entry).
+
+Review of the first circuit
+---------------------------
+
+The landed circuit was read and its faults reproduced in simulation on the landed netlists, at the
+corner named. The runs named below are from the combined circuit, schematic apart from the drawn
+bh_cstore, bh_div and bh_ota.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The start-up paths of bh_pass form a fast on/off loop behind RZ. fast_hot, slow ramp: the gate
+       jumps between 0.8 and 1.7 V every 120 to 200 ns, 13.8% release error.
+     - Blocks reset_slow_ramp
+     - About 20 variants of the paths themselves did not reach 10% (doc/notes/ldo-slow-ramp-recovery.md).
+       The reset block now holds reset while vrect rises faster than about 0.17 V/us and restarts its
+       delay on every trip, so release waits for the paths to settle.
+     - reset_slow_ramp, 3.4% at fast_hot, and the load-step rows step_ringing and step_settle at every
+       corner (run by CI).
+   * - T2
+     - The reference follows the slope of vrect: 1.03 V during the 2 us ramp, 13.8% output overshoot
+       at tt and 21.1% at fast_hot.
+     - Blocks the plan's 5% overshoot
+     - A 58 fF capacitor from vrect through 1 MOhm into the PTAT resistor cancels the ramp current;
+       larger mirror and copy devices (doc/notes/reference-ramp-error.md).
+     - startup_overshoot, 0.01% at tt and slow_cold, still 7.5 to 9.0% at fast_hot (pending, eight
+       attempts in doc/notes/reference-start-up-spike.md).
+   * - T3
+     - Reset asserts late on a carrier loss: rst_n falls with vout 26.6% low at tt.
+     - Blocks reset in use
+     - A slope detector on vrect asserts reset when vrect falls faster than about 0.03 V/us.
+     - reset_carrier_loss and reset_carrier_return, at most 6.8% at every corner (run by CI).
+   * - T4
+     - The 1.0 V range runs in dropout at 3.6 Vpp even at tt, so trim cannot lift a low sample.
+     - Blocks vout_10 and its mismatch row
+     - Pass device four times wider, high-side diodes twice as wide, antenna retuned to 116 nH
+       (doc/notes/ldo-low-range-dropout.md).
+     - vout_10_mismatch, 0.989 to 1.000 V after trim (run by CI). vout_10 at slow_cold still has no
+       operating point (pending).
+   * - T5
+     - Reset releases on an output still too high, +7.9% at fast_hot.
+     - Blocks reset_release
+     - The delay counts only once vrect stops rising, and every comparator trip restarts it.
+     - reset_release, 2.9 to 3.0% at fast_hot (run by CI).
+   * - T6
+     - 100 us and 1 ms ramps stop the simulator as fpor crosses vref, on the latched comparator loads.
+     - Blocks slow supplies
+     - Comparator without a latch, hysteresis in time, current-limited Schmitt feedback
+       (doc/notes/reset-slow-ramp-timestep.md).
+     - reset_ramp_100us and reset_ramp_1ms at every corner, at most 6.4% (run by CI).
+   * - T7
+     - The isolbox p-well junction's charge steps at fcs times its potential and stops RF runs.
+     - Blocks RF rows at the corners
+     - fcs of each isolbox junction is set after every reset to where no step is left
+       (doc/notes/rectifier-isolbox-timestep.md).
+     - Every RF corner point of vout_12 runs, including slow_cold at 4.6 Vpp that stopped before
+       (run by CI).
+   * - T8
+     - The loop bench accepted any operating point with fb at vref.
+     - Risks phase_margin
+     - The bench also holds vrect within 10 mV of vdd and the loop gain at 1 Hz at 35 dB or more, and
+       corrects its source until vrect is within 2 mV.
+     - phase_margin at every corner (run by CI); two mismatch samples still have no operating point
+       (pending).
+   * - T9
+     - The untrimmed spread (vref sigma about 2.8%) nearly fills the trim range.
+     - Blocks mismatch rows after trim
+     - Mirror and copy devices four times the area (doc/notes/reference-spread.md).
+     - Reference bench, 20 samples: sigma 2.3%; untrimmed_error_mismatch 0.1 to 3.9% and every
+       mismatch sample trimmed into its window (run by CI).
