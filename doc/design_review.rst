@@ -148,7 +148,7 @@ bh_cstore, bh_div and bh_ota.
      - The reference follows the slope of vrect: 1.03 V during the 2 us ramp, 13.8% output overshoot
        at tt and 21.1% at fast_hot.
      - Blocks the plan's 5% overshoot
-     - A 58 fF capacitor from vrect through 1 MOhm into the PTAT resistor cancels the ramp current;
+     - A 58 fF capacitor from vrect through about 270 kOhm of rhigh into the PTAT resistor cancels the ramp current;
        larger mirror and copy devices (doc/notes/reference-ramp-error.md).
      - startup_overshoot, 0.01% at tt and slow_cold, still 7.5 to 9.0% at fast_hot (pending, eight
        attempts in doc/notes/reference-start-up-spike.md).
