@@ -18,16 +18,17 @@ cap_cmim capacitors.
 
 | cell | view | function |
 |---|---|---|
-| bh_rect | xschem | NMOS current-mirror bridge, M1 to M8, high-side diodes and M3/M7 in isolated p-wells tied to their port |
-| bh_cstore | xschem | storage cap_cmim, 29.4 pF |
-| bh_vref | xschem | self-biased beta multiplier with start-up, current-mode output and 4-bit trim (1.24% steps), vref 0.90 V, nbias |
-| bh_ota | xschem | five-transistor NMOS-input error amplifier, 1 uA tail from nbias |
-| bh_pass | xschem | PMOS pass device, 20 pF Miller cap with rhigh nulling resistor, bleed, gate pull-up and pull-down start-up paths |
-| bh_div | xschem | rhigh divider at 2 uA, PMOS range switch above the reset tap |
+| bh_rect | xschem | NMOS current-mirror bridge, M1 to M8, high-side diodes (240 um) and M3/M7 in isolated p-wells tied to their port |
+| bh_cstore | xschem, Magic | storage cap_cmim, 29.4 pF, drawn |
+| bh_vref | xschem | self-biased beta multiplier with start-up, ramp compensation, current-mode output and 4-bit trim (1.24% steps), vref 0.90 V, nbias |
+| bh_ota | xschem, Magic | five-transistor NMOS-input error amplifier, 1 uA tail from nbias, drawn with pair and mirror common-centroid |
+| bh_pass | xschem | PMOS pass device (320 um), 20 pF Miller cap with rhigh nulling resistor, 10 pF ramp cap, bleed, gate pull-up and pull-down start-up paths |
+| bh_div | xschem, Magic | rhigh divider at 2 uA, PMOS range switch above the reset tap, drawn |
 | bh_cout | xschem | output cap_cmim, 29.4 pF |
-| bh_por | xschem | reset comparator with about 2% hysteresis, headroom detector, RC delay and Schmitt output |
+| bh_por | xschem | reset comparator, headroom detector, vrect slope detector, RC delay and Schmitt output |
 | bh_reg | SPICE | everything after the rectified node |
 | binharv | SPICE | the whole front end |
+| bh_trim | SystemVerilog | 4-bit successive-approximation trim search, run by the tester |
 
 ## Ports
 
@@ -43,85 +44,141 @@ cap_cmim capacitors.
 
 ## Results
 
-The table holds the figure of every locked row at the typical corner, at trim code 8, from the schematics
-with estimated wire loads. Every figure comes from the CI run of
-`signoff run signoff/binharv.toml` (through `.ci/run`) in a fresh clone, which ended SIGNOFF OPEN and took
-13 minutes on 8 cores. "At tt" is the worst of the row's conditions at the typical corner, or the spread of
-the mismatch samples there; "all runs" spans every corner and sample. No trim search exists yet, so the
-rows after trim are run at code 8, and no layout exists yet, so the rows that name the extracted core are
-judged on the schematic. Rows that stand on the open list say why in `signoff/pending`.
+Every figure below comes from the CI run of commit 9d3a41a: `bash .ci/run` in a fresh clone, with an
+empty HOME and nothing else running on the 8-core machine. It ended SIGNOFF OPEN, with every failing
+row on the list in `signoff/pending`, and took 33 minutes 12 seconds of wall time and 15,658 s of CPU
+(user and system, measured by `/usr/bin/time -v`), over the 30 minutes aimed at. The figures are from
+the schematics, except for bh_cstore, bh_div and bh_ota, which are simulated from their extracted
+layouts. bh_rect and bh_pass are not drawn yet, so the rows that name the extracted core are judged
+with those two on the schematic. Each corner column spans the row's conditions there; the mismatch
+column spans the samples at tt. The table is printed by `python3 doc/results.py` from that run's
+report.json and values.csv, and a row with an error there shows no figures.
 
-| row | limit | at tt | all runs | status |
+| row | limit | tt | slow_cold | fast_hot | mismatch at tt | status |
+|---|---|---|---|---|---|---|
+| function_typical | 1.08 to 1.32 V | 1.199 |  |  |  | pass |
+| function_corners | 1.08 to 1.32 V | 1.199 | 1.215 | 1.18 |  | pass |
+| function_drift | at most 10 mV | 0.415 | 0.168 | 0.524 |  | pass |
+| vout_12 | 1.152 to 1.248 V | 1.199 to 1.203 | 1.194 to 1.201 | 1.208 to 1.209 |  | pass |
+| vout_12_mismatch | 1.152 to 1.248 V |  |  |  |  | error |
+| vout_10 | 0.96 to 1.04 V |  |  |  |  | error |
+| vout_10_mismatch | 0.96 to 1.04 V |  |  |  | 0.9899 to 0.9999 (10 runs) | pass |
+| drift_12 | at most 10 mV | 0.415 to 0.603 | 0.136 to 0.861 | 0.284 to 0.508 |  | pass |
+| drift_12_mismatch | at most 10 mV |  |  |  |  | error |
+| drift_10 | at most 10 mV |  |  |  |  | error |
+| drift_10_mismatch | at most 10 mV |  |  |  | 0.021 to 0.66 (10 runs) | pass |
+| ripple | at most 10 mV | 0.1912 | 0.1412 | 0.2185 |  | pass |
+| ripple_mismatch | at most 10 mV |  |  |  | 0.176 to 0.196 (10 runs) | pass |
+| efficiency | at least 15 % | 21.46 | 24.81 | 18.77 |  | pass |
+| efficiency_mismatch | at least 15 % |  |  |  | 21.31 to 21.64 (10 runs) | pass |
+| phase_margin | at least 50 deg | 72.05 to 88.33 | 75.77 to 92.35 | 69.4 to 84.19 |  | pass |
+| phase_margin_mismatch | at least 50 deg |  |  |  |  | error |
+| reset_release | at most 10 % | 2.491 to 2.656 | 0.6509 to 1.881 | 2.905 to 2.953 |  | pass |
+| reset_release_mismatch | at most 10 % |  |  |  | 1.041 to 3.361 (20 runs) | pass |
+| reference_startup | at most 5 us | 2.925 to 2.955 | 3.57 to 4.02 | 2.24 to 2.325 |  | pass |
+| reference_startup_mismatch | at most 5 us |  |  |  | 2.91 to 2.995 (20 runs) | pass |
+| iq | at most 8 uA | 6.958 to 6.965 |  |  |  | pass |
+| iq_mismatch | at most 8 uA |  |  |  | 6.499 to 7.28 (20 runs) | pass |
+| model_agreement | at most 15 mV |  |  |  |  | fail |
+| model_settle | at most 5 us |  |  |  |  | fail |
+| model_release | at most 5 us |  |  |  |  | fail |
+| logic_bench | at most 0 |  |  |  |  | fail |
+| logic_reset | at most 0 |  |  |  |  | fail |
+| logic_slack | at least 0 ns |  |  |  |  | fail |
+| logic_routed | at most 0 |  |  |  |  | fail |
+| untrimmed_error | at most 5 % | 0.0545 | 1.214 | 1.702 |  | not run, stretch |
+| untrimmed_error_mismatch | at most 5 % |  |  |  | 0.1432 to 3.869 (10 runs) | not run, stretch |
+| efficiency_typical | at least 22 % | 21.46 |  |  |  | not run, stretch |
+| startup_settle | at most 5 us | 3.015 to 3.38 | 4.995 to 5.265 | 2.21 to 2.575 |  | fail |
+| startup_overshoot | at most 5 % | 0.004134 to 0.008496 | 0.01009 to 0.03579 | 7.503 to 9.039 |  | fail |
+| reset_release_no_load | at most 10 % | 2.019 to 2.67 | 1.948 to 2.073 | 2.966 to 3.365 |  | pass |
+| reset_slow_ramp | at most 10 % | 2.206 to 2.968 | 0.02614 to 1.833 | 2.926 to 3.423 |  | pass |
+| reset_fade | at most 10 % | 6.066 to 7.864 | 4.376 to 6.385 | 4.146 to 8.425 |  | pass |
+| no_load_output | at most 10 % | 0.1215 to 0.1968 | 3.121 to 3.246 | 1.156 to 1.251 |  | pass |
+| loop_balance | at most 10 mV | 0.6364 to 0.6439 | 0.09519 to 0.4607 | 0.9098 to 0.914 |  | pass |
+| step_ringing | at most 1 | 1 | 0 | 1 |  | pass |
+| step_settle | at most 20 us | 10.79 to 11.35 | 13.77 to 14.59 | 8.96 to 9.67 |  | pass |
+| reset_carrier_loss | at most 10 % | 1.311 to 3.958 | 1.028 to 6.842 | 1.77 to 3.984 |  | pass |
+| reset_carrier_return | at most 10 % | 3.107 to 4.265 | 3.198 to 6.594 | 2.966 to 3.646 |  | pass |
+| reset_ramp_100us | at most 10 % | 2.756 to 3.137 | 0.03853 to 3.01 | 3.121 to 3.695 |  | pass |
+| reset_ramp_1ms | at most 10 % | 2.899 to 5.937 | 2.938 to 3.648 | 0.8459 to 6.352 |  | pass |
+
+| trim code | tt | slow_cold | fast_hot | mismatch at tt |
 |---|---|---|---|---|
-| function_typical | 1.08 to 1.32 V | 1.191 | 1.191 | met |
-| function_corners | 1.08 to 1.32 V | 1.191 | 1.174 to 1.191 | met |
-| function_drift | at most 10 mV | 0.143 | 0.099 to 0.301 | met |
-| vout_12 | 1.152 to 1.248 V | 1.191 to 1.196 | 1.174 to 1.196, two runs stopped | open |
-| vout_12_mismatch | 1.152 to 1.248 V | 1.090 to 1.280 (20 runs) | same | open, untrimmed |
-| vout_10 | 0.96 to 1.04 V | 0.982 | 0.973 to 0.982, slow_cold stopped | open |
-| vout_10_mismatch | 0.96 to 1.04 V | 0.904 to 0.997 (10 runs) | same | open, untrimmed |
-| drift_12 | at most 10 mV | 0.076 to 0.143 | 0.076 to 0.301, two runs stopped | open |
-| drift_12_mismatch | at most 10 mV | 0.005 to 0.389 (20 runs) | same | met |
-| drift_10 | at most 10 mV | 0.119 | 0.119 to 0.362, slow_cold stopped | open |
-| drift_10_mismatch | at most 10 mV | 0.006 to 0.192 (10 runs) | same | met |
-| ripple | at most 10 mV | 0.0097 | 0.0043 to 0.0098 | met |
-| ripple_mismatch | at most 10 mV | 0.0032 to 0.025 (10 runs) | same | met |
-| efficiency | at least 15% | 22.8 | 19.1 to 26.2 | met on the schematic |
-| efficiency_mismatch | at least 15% | 21.1 to 23.1 (10 runs) | same | met on the schematic |
-| phase_margin | at least 50 deg | 70.3 to 81.4 | 68.2 to 86.3 | met |
-| phase_margin_mismatch | at least 50 deg | 69.8 to 81.9 (40 runs) | same | met |
-| reset_release | at most 10% | 2.54 to 2.77 | 0.51 to 7.87 | met |
-| reset_release_mismatch | at most 10% | 1.44 to 3.86 (20 runs) | same | met |
-| reference_startup | at most 5 us | 2.85 to 2.94 | 2.51 to 3.89 | met |
-| reference_startup_mismatch | at most 5 us | 2.73 to 3.04 (20 runs) | same | met |
-| iq | at most 8 uA | 6.72 to 6.73 | 6.72 to 6.73 | met |
-| iq_mismatch | at most 8 uA | 6.21 to 7.22 (20 runs) | same | met |
-| model_agreement | at most 15 mV | no model | | open |
-| model_settle | at most 5 us | no model | | open |
-| model_release | at most 5 us | no model | | open |
-| logic_bench | 0 failures | no trim logic | | open |
-| logic_reset | 0 unknowns | no trim logic | | open |
-| logic_slack | at least 0 ns | no trim logic | | open |
-| logic_routed | 0 violations | no trim logic | | open |
-| untrimmed_error (stretch) | at most 5% | 0.75 | 0.75 to 2.19 | met |
-| untrimmed_error_mismatch (stretch) | at most 5% | 0.76 to 9.2 (10 runs) | same | missed |
-| efficiency_typical (stretch) | at least 22% | 22.8 | 22.8 | met |
+| regulation runs | 8 | 5 | 10 | 5, 6, 7, 8, 9, 10 |
 
-The project adds four rows of its own to the startup bench, from the cases of the design review.
+Figures of the rows marked error, read from the same run's logs:
 
-| row | limit | at tt | all runs | status |
-|---|---|---|---|---|
-| startup_settle | at most 5 us | 2.79 to 2.82 | 2.40 to 2.94 | met |
-| reset_release_no_load | at most 10% | 1.64 to 4.41 | 1.47 to 8.49 | met |
-| reset_slow_ramp | at most 10% | 3.63 to 3.89 | 0.18 to 13.8 | open, 13.8% at fast_hot |
-| reset_fade | at most 10% | 8.64 to 8.93 | 4.19 to 9.25 | met |
+- vout_12_mismatch and drift_12_mismatch: 19 of 20 runs give 1.192 to 1.208 V after trim; sample 4 at
+  4.6 Vpp has no steady state.
+- vout_10 and drift_10: 0.998 V at tt and 1.004 V at fast_hot after trim; slow_cold has no operating
+  point.
+- phase_margin_mismatch: 38 of 40 runs give 69.4 degrees or more; samples 1 and 5 at 40 uA in the
+  1.0 V range have no operating point.
 
-Other figures from the same run and from the block benches:
 
-- One RF steady-state point at tt (4.2 Vpp, 40 uA) settled in one 300-cycle run and took 39.6 s of CPU on
-  one core (`signoff sim signoff/binharv.toml function --corner tt --samples 0 -j 1`). A point that needs
-  all four runs takes about four times as long.
-- The rectifier alone gives 1.233 V at tt and 1.189 V at slow_cold at 4.2 Vpp and 48 uA, and 1.018 V and
-  0.964 V at 3.6 Vpp and 28 uA (rectifier bench, doc/notes/rectifier-slow-cold.md). The slow_cold points
-  miss the plan's headroom of 1.23 V and 1.06 V.
-- The reference gives 0.900 V at tt with a drift of 30 ppm/K, and 95 ppm/K at the extreme corners, with
-  1.24% trim steps (`signoff sim signoff/binharv.toml reference --corner CORNER --samples 0`, schematic).
+The project adds rows of its own, from the cases of the design review: start-up settling and
+overshoot, reset on slow ramps, fades, carrier loss and linear ramps of 100 us and 1 ms, load steps,
+and the output and loop balance at no load. They are the rows after efficiency_typical above.
+
+Other figures:
+
+- The crossings of the specification's ranges were run once outside CI (`make crossings`,
+  doc/crossings.rst, doc/notes/crossings.md). With fast transistors and slow passives, and the other
+  way round, the untrimmed output moves by -8.7% and +10.2%, at and beyond the ends of the trim range.
+- The reference's spread over 20 mismatch samples at tt is 2.3% sigma, down from 3.9% in the same bench before the repairs, with 1.24% trim
+  steps (`signoff sim signoff/binharv.toml reference --corner tt --samples 20`, schematic).
+
+## Trim
+
+The trim search is rtl/bh_trim.sv, clocked by the tester. It tests the code from the most significant
+bit down and clears a trial bit when a tester comparator reads vout above the target plus half a
+nominal step (1.2075 V), so it ends on the highest code not above that threshold. The regulation bench
+(benches/regulation.tcl) trims every corner and mismatch sample before it measures:
+
+1. The whole front end runs at 27 C with the corner's process, from a DC vrect of 1.7 V, in the 1.2 V
+   range at 40 uA, for all 16 codes in one ngspice run, through the sign-off's netlist and seed.
+2. The table feeds the static model model/bh_vout_code.sv, and the search runs on it in Icarus
+   (benches/trim_search.sv).
+3. The code found is strapped onto the RF steady-state point at the corner's own temperature and supply.
+
+The same netlist and seed give both runs the same mismatch draw (doc/notes/trim-search.md). The self-
+checking bench of the search, its reset test and its flow are not built yet.
+
+## Layout
+
+bh_cstore, bh_div and bh_ota are drawn, each by one Magic Tcl script in layout/ that places the kit's
+device generators and wires them. `make layout` writes their GDS into build/layout/. Each has a
+configuration of kind analog of its own (signoff/CELL.toml) with DRC, LVS and one row on the block
+alone, and the whole circuit simulates their extracted netlists. The amplifier's input pair is placed
+A B B A A B B A and its mirror A B B A, each between dummies. Pictures in doc/layout/ are made by
+`make pictures` (layout/picture.py). bh_rect and bh_pass are not drawn yet.
+
+The figures below are from the same CI run, over the three corners, on the extracted layouts.
+
+| cell | area | row on the block | figure |
+|---|---|---|---|
+| bh_cstore | 20,535 um2 | storage_capacitance, at least 26 pF | 26.6 to 32.4 pF |
+| bh_div | 2,747 um2 | divider_ratio, at most 0.5% | 0.02 to 0.13% |
+| bh_ota | 1,026 um2 | amplifier_gain, at least 30 dB | 36.4 to 38.1 dB |
 
 ## Using it
 
-The project needs ngspice, xschem, tclsh, make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the
-project's sign-off tool. Only a last line of `SIGNOFF PASS` from signoff is signed off. `SIGNOFF OPEN`
-means that every failure is on the list in `signoff/pending`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout with its Python module, Icarus Verilog,
+tclsh, make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off tool. Only a last
+line of `SIGNOFF PASS` from signoff is signed off. `SIGNOFF OPEN` means that every failure is on the
+list in `signoff/pending`.
 
-Build the netlists and run the whole circuit at the typical corner, printing its figures:
+Build the netlists and layouts and run the whole circuit at the typical corner, printing its figures:
 
     make tt
 
-Run the measurement tests and the whole sign-off, as CI does:
+Run the measurement tests and the sign-off of every configuration in signoff/, as CI does:
 
     make check
 
-`make sim BENCH=loop CORNER=slow_cold` runs one bench at one corner while designing.
+`make sim BENCH=loop CORNER=slow_cold` runs one bench at one corner while designing. `make crossings`
+and `make pictures` rewrite doc/crossings.rst and doc/layout/ and are not part of CI.
 
 ## Layout of the project
 
@@ -129,8 +186,11 @@ Run the measurement tests and the whole sign-off, as CI does:
 |---|---|
 | cells | leaf cells as xschem schematics |
 | spice | bh_reg and binharv, hand-written SPICE |
-| benches | ngspice decks and the antenna network |
+| layout | Magic Tcl scripts of the drawn cells, and the GDS fix-up for rhigh |
+| rtl | the trim search |
+| model | the static model of vout against the trim code |
+| benches | ngspice decks, the antenna network, the regulation bench with its trim search, the crossings |
 | meas | ripple and efficiency, in Tcl |
 | tests | known-answer tests of meas, with their inputs in tests/cases and planted bugs in tests/faults |
-| signoff | sign-off configuration, the locked limits and the open items |
-| doc | design review and design notes |
+| signoff | sign-off configurations, the locked limits and the open items |
+| doc | design review, design notes, crossings and layout pictures |
