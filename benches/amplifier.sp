@@ -4,7 +4,7 @@ Error amplifier open-loop gain, held at its operating point by a DC servo
 * One unit of the reference's PTAT current into a diode like bh_vref's nbias device.
 vsupply vrect 0 {vdd}
 ibias vrect nbias 250n
-xbias nbias nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+xbias nbias nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1
 
 * INPUTS
 * inp is fb and inn is vref in the regulator. The servo closes inn on the output at DC only, so the
