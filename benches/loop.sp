@@ -32,6 +32,11 @@ iinj 0 fb dc 0 ac 0
 iload vout 0 {iload}
 cload vout 0 10p
 
+* Newton from zero fails on the reset block's Schmitt inverter in some mismatch samples, and the
+* transient fallback then stops. A start at the regulated point lets Newton converge.
+.nodeset v(vrect)={vdd} v(vout)={range12 > 0.5 ? 1.2 : 1.0} v(gate)={vdd - 0.62} v(fb)=0.9 v(fbamp)=0.9
++ v(vref)=0.9 v(rst_n)={range12 > 0.5 ? 1.2 : 1.0}
+
 .control
 set num_threads=1
 

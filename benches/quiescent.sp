@@ -26,9 +26,11 @@ let iq_ua = mean(i(vsense)[last-window,last])*1e6
 let vout_v = mean(v(vout)[last-window,last])
 let vout_error_pct = abs(vout_v/p_setting - 1)*100
 let balance_mv = 1e3*abs(mean(v(xreg.fb)[last-window,last]) - mean(v(xreg.vref)[last-window,last]))
+let vout_pp_mv = 1e3*(vecmax(v(vout)[last-window,last]) - vecmin(v(vout)[last-window,last]))
 echo "iq_ua = $&iq_ua"
 echo "vout_v = $&vout_v"
 echo "vout_error_pct = $&vout_error_pct"
 echo "balance_mv = $&balance_mv"
+echo "vout_pp_mv = $&vout_pp_mv"
 .endc
 .end

@@ -34,10 +34,21 @@ vload vout vout_load 0
 bload vout_load 0 i={iload}*min(max(v(vout_load),0)/0.5,1)
 cload vout 0 10p
 
-.ic v(vrect)={vstart}
+* START OF VRECT
+* vrect is held at its start through the operating point and let go within the first 1 ns. An .ic
+* would do the same for Newton, but ngspice's transient fallback ignores it and lets vrect sag.
+bhold vrect 0 i={(v(vrect) - vstart)*exp(-time/20p)}
+
+* Newton from zero often fails on the reset block's Schmitt inverter, so it starts at the regulated point.
+.nodeset v(vout)={range12 > 0.5 ? 1.2 : 1.0} v(rst_n)={range12 > 0.5 ? 1.2 : 1.0} v(xdut.xreg.gate)={vstart - 0.62}
++ v(xdut.xreg.fb)=0.9 v(xdut.xreg.vref)=0.9
 
 .control
 set num_threads=1
+
+* When Newton fails, the fallback powers the circuit up from the held vrect. Its default 10 us ends
+* before the reset delay has run, so it is given 100 us.
+optran 1 1 1 10n 100u 0
 
 let period = 1/p_fcar
 let tstop = 300*period
@@ -94,6 +105,7 @@ let pp_slope = 0
 let vp_slope = 0
 let pp_per_emf = 0
 let vout_mean = 0
+let rst_n_mean = 0
 let first_cycle = 0
 let last_cycle = 0
 
@@ -110,7 +122,7 @@ while runs < 4
   altermod xdut.xrect.xd2.xdpwdnw:dincaparea_mod fcs = $&fcs_well
   altermod xdut.xrect.xd3.xdpwdnw:dincaparea_mod fcs = $&fcs_well
   altermod xdut.xrect.xd4.xdpwdnw:dincaparea_mod fcs = $&fcs_well
-  save v(vrect) v(vout) v(rfp) v(rfn) i(vpinp) i(vpinn) i(vload)
+  save v(vrect) v(vout) v(rfp) v(rfn) v(rst_n) i(vpinp) i(vpinn) i(vload)
   tran $&tstep $&tstop 0 $&tmax
 
   * When Newton fails on the reset latch, ngspice falls back on a power-up transient that drops the
@@ -136,6 +148,7 @@ while runs < 4
   let first_cycle = -1
   let last_cycle = -1
   let vout_mean = -1e3
+  let rst_n_mean = -1e3
   let max_b = -1e3
   let min_b = 1e3
   let max_c = -1e3
@@ -152,8 +165,9 @@ while runs < 4
   meas tran first_cycle avg v(vrect) from=$&t200 to=$&t201
   meas tran last_cycle avg v(vrect) from=$&t299 to=$&t300
   meas tran vout_mean avg v(vout) from=$&t200 to=$&t300
+  meas tran rst_n_mean avg v(rst_n) from=$&t200 to=$&t300
 
-  if early < 0 | block_a < 0 | block_b < 0 | block_c < 0 | first_cycle < 0 | last_cycle < 0 | vout_mean < -1e2
+  if early < 0 | block_a < 0 | block_b < 0 | block_c < 0 | first_cycle < 0 | last_cycle < 0 | vout_mean < -1e2 | rst_n_mean < -1e2
     echo "error: a steady-state measure failed in run $&runs"
     quit 1
   end
@@ -213,6 +227,12 @@ if settled < 1
   quit 1
 end
 
+* A point still in reset is not the regulated output.
+if rst_n_mean < 0.5*vout_mean
+  echo "error: reset is asserted at the RF point, rst_n $&rst_n_mean V"
+  quit 1
+end
+
 * FIGURES
 let drift_mv = abs(last_cycle - first_cycle)*1e3
 let vout_nominal = 1.0 + 0.2*(p_range12 gt 0.5)
@@ -227,6 +247,7 @@ echo "vin_pp_seen = $&seen_pp"
 echo "residual_mv = $&residual_mv"
 echo "rf_runs = $&runs"
 echo "tau_us = $&tau_us"
+echo "rst_n_v = $&rst_n_mean"
 
 * WAVEFORMS FOR RIPPLE AND EFFICIENCY
 set wr_singlescale
