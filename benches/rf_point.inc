@@ -108,12 +108,14 @@ let vout_mean = 0
 let rst_n_mean = 0
 let first_cycle = 0
 let last_cycle = 0
+let anchor = 0
 
 * DRIVE AND START CORRECTION
 * The storage time constant is far longer than the run. Three blocks of 50 cycles give the slope left at
 * the end and, while vrect still moves, the time constant itself. The start is moved by what vrect still
 * had to travel after the pins built up, and the drive by secant, since the pins grow less than in
-* proportion to it.
+* proportion to it. Where vrect overshoots while the pins build up and then turns back, the early
+* level says nothing of the final one, so the start is moved by what was left at the end instead.
 while runs < 4
   alterparam emf = $&emf
   alterparam vstart = $&vstart
@@ -218,7 +220,11 @@ while runs < 4
   let vfinal_last = vfinal
   let pp_final_last = pp_final
   let emf_last = emf
-  let vstart = vstart + vfinal - early + volt_per_pp*(target - pp_final)
+  let anchor = early
+  if (early - block_a)*(block_c - block_a) > 0
+    let anchor = block_c
+  end
+  let vstart = vstart + vfinal - anchor + volt_per_pp*(target - pp_final)
   let emf = emf_next
 end
 

@@ -187,8 +187,9 @@ bh_cstore, bh_div and bh_ota.
      - Risks phase_margin
      - The bench also holds vrect within 10 mV of vdd and the loop gain at 1 Hz at 35 dB or more, and
        corrects its source until vrect is within 2 mV.
-     - phase_margin at every corner (run by CI); two mismatch samples still have no operating point
-       (pending).
+     - phase_margin and phase_margin_mismatch at every corner (run by CI). Newton starts from a
+       nodeset at the regulated point, and the RF point holds vrect through the fallback
+       (doc/notes/regulator-operating-point.md).
    * - T9
      - The untrimmed spread (vref sigma about 2.8%) nearly fills the trim range.
      - Blocks mismatch rows after trim
