@@ -6,6 +6,7 @@ export PDK = ihp-sg13g2
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+NETGENSETUP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 PYTHON_EXE ?= python3
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
@@ -17,7 +18,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist layout sim tt test signoff check crossings pictures clean
+.PHONY: all netlist layout sim tt test signoff check crossings pictures clean lvs-rect
 
 all: netlist layout
 
@@ -56,7 +57,25 @@ signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # WHAT CI RUNS
-check: test signoff
+check: test signoff lvs-rect
+
+# RECTIFIER LVS WITHOUT ITS WELL DIODES
+# Magic's IHP extraction has no isolbox device, so the schematic side leaves out the isolbox instances
+# (D1 to D4) and the wire loads. The wells' bulk nets are still compared through M3, M4, M7 and M8, and
+# any other difference fails.
+RECT_LVS = build/lvs/bh_rect
+lvs-rect: build/netlist/bh_rect.spice build/layout/bh_rect.gds
+	@mkdir -p $(RECT_LVS)
+	$(PYTHON_EXE) layout/flatten.py build/layout/bh_rect.gds $(RECT_LVS)/flat.gds
+	printf '%s\n' 'crashbackups stop' 'drc off' 'gds read flat.gds' 'load flat' 'select top cell' \
+		'extract do local' 'extract no resistance' 'extract all' 'ext2spice lvs' 'ext2spice hierarchy off' \
+		'ext2spice subcircuit top on' 'ext2spice -o flat.spice' 'quit -noprompt' > $(RECT_LVS)/extract.tcl
+	cd $(RECT_LVS) && magic -dnull -noconsole -rcfile $(MAGICRC) extract.tcl > extract.log 2>&1 < /dev/null
+	grep -v -i ' isolbox \| cparasitic ' build/netlist/bh_rect.spice > $(RECT_LVS)/schematic.spice
+	cd $(RECT_LVS) && netgen -batch lvs "flat.spice flat" "schematic.spice bh_rect" $(NETGENSETUP) lvs.out > netgen.log 2>&1
+	@if grep -q 'Final result: Circuits match uniquely' $(RECT_LVS)/lvs.out && ! grep -q -i 'property errors' $(RECT_LVS)/lvs.out; \
+		then echo "lvs-rect: match without D1 to D4 and C1 to C3"; \
+		else echo "lvs-rect: MISMATCH, see $(RECT_LVS)/lvs.out"; exit 1; fi
 
 clean:
 	rm -rf build
