@@ -13,7 +13,8 @@ vprobep antp rfp 0
 vproben antn rfn 0
 
 * RECTIFIER AND LOAD
-* An ideal storage capacitor of bh_cstore's value, so that the row judges the rectifier alone.
+* An ideal storage capacitor of bh_cstore's value, so that the row judges the rectifier alone. Device
+* currents are not probed, since the extracted devices are renumbered.
 xrect rfp rfn vrect 0 bh_rect
 cstore vrect 0 29.4p
 iload vrect 0 {iload}
@@ -48,8 +49,12 @@ let vfinal_last = 0
 let pp_final_last = 0
 let emf_last = 0
 
-* Magic's extraction holds no isolbox, so there is no well junction model to set here, unlike
-* benches/rectifier.sp.
+* ISOLBOX JUNCTION
+* As in benches/rectifier.sp. The netlist must hold the wells D1 to D4 under their schematic names,
+* which Magic's extraction does not give.
+let celsius = $temp
+let fcs_well = 0.52025 + 1.0575e-4*(celsius - 27) + 3.17e-7*(celsius - 27)*(celsius - 27)
+
 let runs = 0
 let settled = 0
 let failed = 0
@@ -62,6 +67,11 @@ while runs < 4 & settled = 0 & failed = 0
     alterparam vstart = $&vstart_now
     reset
   end
+  altermod xrect.xd1.xdpwdnw:dincaparea_mod fcs = $&fcs_well
+  altermod xrect.xd2.xdpwdnw:dincaparea_mod fcs = $&fcs_well
+  altermod xrect.xd3.xdpwdnw:dincaparea_mod fcs = $&fcs_well
+  altermod xrect.xd4.xdpwdnw:dincaparea_mod fcs = $&fcs_well
+
   * A reset drops the save list.
   save v(rfp) v(rfn) v(vrect) i(vprobep) i(vproben) v(target) v(loadset)
 
