@@ -24,7 +24,7 @@ all: netlist layout
 
 netlist: $(NETLISTS)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/bh_rect.spice
 
 # XSCHEM NETLISTS
 build/netlist/%.spice: cells/%.sch
@@ -59,20 +59,34 @@ signoff: netlist layout
 # WHAT CI RUNS
 check: test signoff lvs-rect
 
-# RECTIFIER LVS WITHOUT ITS WELL DIODES
-# Magic's IHP extraction has no isolbox device, so the schematic side leaves out the isolbox instances
-# (D1 to D4) and the wire loads. The wells' bulk nets are still compared through M3, M4, M7 and M8, and
-# any other difference fails.
-RECT_LVS = build/lvs/bh_rect
-lvs-rect: build/netlist/bh_rect.spice build/layout/bh_rect.gds
-	@mkdir -p $(RECT_LVS)
-	$(PYTHON_EXE) layout/flatten.py build/layout/bh_rect.gds $(RECT_LVS)/flat.gds
+# RECTIFIER EXTRACTION
+# Magic extracts a flat copy of the drawn cell with its coupling capacitance. Magic's IHP extraction has
+# no isolbox device, so layout/wells.py adds D1 to D4 from the drawn nBuLay, with the nets of their taps.
+RECT_EXTRACT = build/extract/bh_rect
+build/layout/bh_rect.spice: build/layout/bh_rect.gds build/netlist/bh_rect.spice layout/flatten.py layout/wells.py
+	@mkdir -p $(RECT_EXTRACT)
+	$(PYTHON_EXE) layout/flatten.py build/layout/bh_rect.gds $(RECT_EXTRACT)/flat.gds
 	printf '%s\n' 'crashbackups stop' 'drc off' 'gds read flat.gds' 'load flat' 'select top cell' \
 		'extract do local' 'extract no resistance' 'extract all' 'ext2spice lvs' 'ext2spice hierarchy off' \
-		'ext2spice subcircuit top on' 'ext2spice -o flat.spice' 'quit -noprompt' > $(RECT_LVS)/extract.tcl
-	cd $(RECT_LVS) && magic -dnull -noconsole -rcfile $(MAGICRC) extract.tcl > extract.log 2>&1 < /dev/null
+		'ext2spice subcircuit top on' 'ext2spice cthresh 0' 'ext2spice -o flat.spice' 'quit -noprompt' \
+		> $(RECT_EXTRACT)/extract.tcl
+	cd $(RECT_EXTRACT) && magic -dnull -noconsole -rcfile $(MAGICRC) extract.tcl > extract.log 2>&1 < /dev/null
+	$(PYTHON_EXE) layout/wells.py $(RECT_EXTRACT)/flat.gds build/netlist/bh_rect.spice > $(RECT_EXTRACT)/wells.spice
+	(echo '* bh_rect, extracted by Magic, with its wells'; \
+		sed -e '/^\*/d' -e '/^\.ends/d' -e 's/^\.subckt flat /.subckt bh_rect /' -e 's/ \$$ \*\*FLOATING//' \
+			$(RECT_EXTRACT)/flat.spice; \
+		cat $(RECT_EXTRACT)/wells.spice; echo '.ends') > $@
+
+# RECTIFIER LVS WITHOUT ITS WELL DIODES
+# The schematic side leaves out the isolbox instances and the wire loads, and the layout side its
+# capacitance. The wells' bulk nets are still compared through M3, M4, M7 and M8, and any other
+# difference fails.
+RECT_LVS = build/lvs/bh_rect
+lvs-rect: build/layout/bh_rect.spice
+	@mkdir -p $(RECT_LVS)
+	grep -v '^C' $(RECT_EXTRACT)/flat.spice > $(RECT_LVS)/layout.spice
 	grep -v -i ' isolbox \| cparasitic ' build/netlist/bh_rect.spice > $(RECT_LVS)/schematic.spice
-	cd $(RECT_LVS) && netgen -batch lvs "flat.spice flat" "schematic.spice bh_rect" $(NETGENSETUP) lvs.out > netgen.log 2>&1
+	cd $(RECT_LVS) && netgen -batch lvs "layout.spice flat" "schematic.spice bh_rect" $(NETGENSETUP) lvs.out > netgen.log 2>&1
 	@if grep -q 'Final result: Circuits match uniquely' $(RECT_LVS)/lvs.out && ! grep -q -i 'property errors' $(RECT_LVS)/lvs.out; \
 		then echo "lvs-rect: match without D1 to D4 and C1 to C3"; \
 		else echo "lvs-rect: MISMATCH, see $(RECT_LVS)/lvs.out"; exit 1; fi

@@ -66,25 +66,39 @@ No well diode appears. In the LVS style each ring is an ntap1 between vrect and 
 simulation style the ring is part of vrect. The wells' junction and substrate capacitance is missing
 from both.
 
-The sign-off cannot judge the cell yet. Its LVS refuses the schematic for the wire loads C1 to C3, which
-stay in until the whole circuit simulates the drawn cell, and its extraction stops with "Magic can't
-extract the isolbox of bh_rect" and asks for the project's own netlist. `make lvs-rect` stands in. It
-extracts a flat copy with Magic and runs netgen against the schematic without D1 to D4 and C1 to C3.
-It reports "Circuits match uniquely". A copy of the schematic with M4 at 236 um, or with M3's bulk on
-gnd, fails it.
+`make build/layout/bh_rect.spice` writes the netlist that the sign-off simulates (its `extracted`).
+Magic extracts a flat copy with its coupling capacitance, and `layout/wells.py` adds D1 to D4. It
+takes each well from the drawn nBuLay (l and w of the ring around it), finds the nets of its p+ tap,
+its nBuLay and the substrate, and names it after the schematic's isolbox on the same nets. A well
+without such an isolbox stops the build.
+
+The sign-off still cannot judge the cell:
+
+- Its LVS refuses the schematic for the wire loads C1 to C3, which stay in until the whole circuit
+  simulates the drawn cell. With C1 to C3 gone, Magic's LVS would still find no D1 to D4.
+- It runs the cell's bench on the netlist above after rewriting the bench's inner names for a flat
+  netlist, so `xrect.xd1.xdpwdnw:dincaparea_mod` becomes `xrect.xd1_xdpwdnw:dincaparea_mod`. An isolbox
+  keeps its inner diodes under `xd1.xdpwdnw`, and writing those diodes out flat is refused ("dpwdnw is
+  not defined"), so every run stops on the fcs setting.
+
+`make lvs-rect` stands in for the LVS. It runs netgen on the same flat extraction, without its
+capacitance, against the schematic without D1 to D4 and C1 to C3, and reports "Circuits match
+uniquely". A copy of the schematic with M4 at 236 um, or with M3's bulk on gnd, fails it.
 
 ## Simulating the drawn cell
 
-The extracted netlist cannot take the schematic's place in benches/rectifier.sp. The bench sets fcs on
-each `dincaparea_mod` of D1 to D4 after every reset, and ngspice stops with "no such device or model
-name xrect.xd1.xdpwdnw:dincaparea_mod". Its probes on M1, M2 and M6 also name schematic devices.
-benches/rectifier_cell.sp drops the probes and the storage cell, and keeps the fcs setting, so it
-still needs the wells under their schematic names.
+Magic's extraction alone cannot take the schematic's place in benches/rectifier.sp. The bench sets fcs
+on each `dincaparea_mod` of D1 to D4 after every reset, and ngspice stops with "no such device or
+model name xrect.xd1.xdpwdnw:dincaparea_mod". With the wells of build/layout/bh_rect.spice the steady
+state is reached (1.2427 V at tt), but the probes on M1, M2 and M6 name schematic devices, so the
+reverse charge and stack current fail and the run is void. benches/rectifier_cell.sp drops the probes
+and the storage cell, and keeps the fcs setting, so it still needs the wells under their schematic
+names.
 
 Without the wells the drawn cell does not settle. In a copy of the cell bench without the fcs lines the
 pins reach only 1.57 Vpp at the starting drive, where the schematic reaches 3.92 Vpp, and the next run
-stops with "timestep too small" on vprobep at 89 ps. With the four isolbox instances added to the
-extracted netlist at the drawn sizes, the same bench settles at every corner:
+stops with "timestep too small" on vprobep at 89 ps. With the wells of build/layout/bh_rect.spice,
+the cell bench settles at every corner:
 
 | corner | schematic vrect | drawn vrect | schematic pin power | drawn pin power | schematic efficiency | drawn efficiency |
 |---|---|---|---|---|---|---|
@@ -94,8 +108,7 @@ extracted netlist at the drawn sizes, the same bench settles at every corner:
 
 All are at 4.2 Vpp on the pins (within 0.3%) and 48 uA. The schematic column is `signoff sim
 signoff/bh_rect.toml rectifier_cell --schematic --corner CORNER --samples 0`. The drawn column is the
-deck that run writes, with bh_rect replaced by Magic's flat extraction of build/layout/bh_rect.gds
-(coupling capacitance included) plus XD1 to XD4 at the drawn sizes, run by `ngspice -b run.sp`. The
+deck that run writes, with bh_rect replaced by build/layout/bh_rect.spice, run by `ngspice -b run.sp`. The
 drawn cell gives 12 to 18 mV less. It carries about 59 fF from vrect to each port, about half of it
 between M4's source and drain columns, where the schematic has only its 6 fF and 8 fF wire loads to gnd.
 With the whole bench and bh_cstore, `signoff sim signoff/binharv.toml rectifier --corner tt --samples
