@@ -16,12 +16,15 @@ proc paint_box {layer left bottom right top} {
 # One sg13_hv_nmos of l 0.45, placed by the lower left corner of its guard ring's centre line. The
 # generator's cell reaches 0.46 um past that line. Columns of a device are 0.83 um apart, starting
 # 0.51 um inside the ring, and gates lie halfway between them.
+# Every device has a gate contact on one end only, where the generator puts its p+ ring 0.04 um from
+# the bare gate end (pSD.j). set_y_to_guard 0.58 moves the ring 0.36 um further out on both ends.
 proc device {name w nf left bottom args} {
     set parameters [sg13g2::sg13_hv_nmos_defaults]
     dict set parameters w $w
     dict set parameters l 0.45
     dict set parameters nf $nf
     dict set parameters guard 1
+    dict set parameters set_y_to_guard 0.58
     foreach {key value} $args {dict set parameters $key $value}
     box ${left}um ${bottom}um ${left}um ${bottom}um
     magic::gencell sg13g2::sg13_hv_nmos $name {*}$parameters
@@ -121,7 +124,7 @@ set drain_bus {1.0 4.8}
 set source_bus {6.0 10.0}
 
 proc half {s port number} {
-    global row_d well_d well_y diode_d diode_y top_y strap_d feed_y vrect_y drain_bus source_bus
+    global row_d well_d well_y diode_d diode_y top_y strap_d feed_y vrect_y drain_bus source_bus oxide
     lassign $drain_bus drain_low drain_high
     lassign $source_bus source_low source_high
 
@@ -131,12 +134,13 @@ proc half {s port number} {
     set names [expr {$s < 0 ? {M1 M2} : {M5 M6}}]
     lassign $names mirror_out mirror_in
     set rings {}
-    foreach {index name w extra} [list 0 ${mirror_out}_1 3 {set_y_to_guard 0.58} 1 $mirror_in 1.5 {set_y_to_guard 1.33} \
-            2 ${mirror_out}_2 3 {set_y_to_guard 0.58}] {
+    foreach {index name w extra} [list 0 ${mirror_out}_1 3 {} 1 $mirror_in 1.5 {set_y_to_guard 1.33} \
+            2 ${mirror_out}_2 3 {}] {
         lassign [span $s [expr {$row_d + 1.85 * $index}] [expr {$row_d + 1.85 * ($index + 1)}]] left
         lappend rings [device x$name $w 1 $left 0 topc 1 botc 0 {*}$extra]
     }
-    lassign [lindex $rings 1] ml mb mr mt
+    set mb [lindex $rings 1 1]
+    set mt [lindex $rings 1 3]
     set xa_bus [expr {$mt + 0.35}]
     set centre [gate [lindex $rings 1] 0]
 
@@ -162,9 +166,8 @@ proc half {s port number} {
     lassign [span $s $row_d [expr {$row_d + 5.55}]] l r
     paint_box metal2 [expr {$l + 0.6}] $xa_bus [expr {$r - 0.6}] [expr {$xa_bus + 0.3}]
 
-    # Each generated cell writes its own ThickGateOx, and the union over three rings of two heights
-    # leaves a notch under TGO.f, so the row gets one rectangle of it.
-    global oxide
+    # Each generated cell writes its own ThickGateOx, and the union over three rings of two core
+    # heights leaves a hole under TGO.f, so the row gets one rectangle of it.
     foreach value [list [expr {$l - 0.45}] [expr {$mb - 0.45}] [expr {$r + 0.45}] [expr {$mt + 0.45}]] {
         lappend oxide $value
     }
@@ -173,7 +176,7 @@ proc half {s port number} {
     # M3's source is its middle column, which runs down on metal2 to the gate bus of the row.
     set mirror_diode [expr {$s < 0 ? "M3" : "M7"}]
     lassign [span $s [expr {$well_d + 2.06}] [expr {$well_d + 4.74}]] left
-    set ring [device x$mirror_diode 3 2 $left [expr {$well_y + 2.055}] topc 1 botc 0 set_y_to_guard 0.58]
+    set ring [device x$mirror_diode 3 2 $left [expr {$well_y + 2.055}] topc 1 botc 0]
     lassign $ring l b r t
     lassign [span $s $well_d [expr {$well_d + 6.8}]] wl wr
     set well_top [isolation $wl $well_y $wr $top_y]
@@ -202,7 +205,7 @@ proc half {s port number} {
     # bottom to a metal2 bus that reaches the port strap.
     set diode [expr {$s < 0 ? "M4" : "M8"}]
     lassign [span $s [expr {$diode_d + 2.13}] [expr {$diode_d + 23.07}]] left
-    set ring [device x$diode 10 24 $left 0 topc 0 botc 1 set_y_to_guard 0.58]
+    set ring [device x$diode 10 24 $left 0 topc 0 botc 1]
     lassign $ring l b r t
     lassign [span $s $diode_d [expr {$diode_d + 25.2}]] wl wr
     set well_top [isolation $wl $diode_y $wr $top_y]
