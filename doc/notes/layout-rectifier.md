@@ -79,9 +79,12 @@ The sign-off still cannot judge the cell:
 - It runs the cell's bench on the netlist above after rewriting the bench's inner names for a flat
   netlist, so `xrect.xd1.xdpwdnw:dincaparea_mod` becomes `xrect.xd1_xdpwdnw:dincaparea_mod`. An isolbox
   keeps its inner diodes under `xd1.xdpwdnw`, and writing those diodes out flat is refused ("dpwdnw is
-  not defined"), so every run stops on the fcs setting.
+  not defined"), so every run stops on the fcs setting. The whole circuit's RF benches set the same
+  models, and with a `[[cell]]` of bh_rect in signoff/binharv.toml `signoff sim signoff/binharv.toml
+  rectifier --corner tt --samples 0` stops the same way. So the whole circuit still simulates the
+  schematic, and C1 to C3 stay.
 
-`make lvs-rect` stands in for the LVS. It runs netgen on the same flat extraction, without its
+`make lvs-rect`, part of `make check`, stands in for the LVS. It runs netgen on the same flat extraction, without its
 capacitance, against the schematic without D1 to D4 and C1 to C3, and reports "Circuits match
 uniquely". A copy of the schematic with M4 at 236 um, or with M3's bulk on gnd, fails it.
 
