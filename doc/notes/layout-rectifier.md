@@ -13,8 +13,9 @@ image at the right. The cell is 76.0 um by 21.3 um, 1,619 um2 by the sign-off's 
   across the lower half of the diode and runs on to the drains of M1 (M5). The source bus, 4 um wide
   across the upper half, goes through metal4 to a metal5 plate that joins the vrect bus along the top.
   The gates leave at the bottom on a metal2 bus that meets the strap.
-- The mirror row is M1, M2, M1 (M5, M6, M5) in single fingers whose guard rings share their sides, so
-  M1 and M2 have one centroid. M2's ring is stretched to M1's height so that the rings line up. The row's
+- The mirror row is M1, M2, M1 (M5, M6, M5) in single fingers. M1's two fingers sit either side of M2,
+  so both devices have one centroid. The guard rings share their sides, and M2's ring is stretched to
+  M1's height so that they line up. The row's
   rings and sources are gnd, and one metal1 strip under both rows joins them.
 - M3 (M7) sits in a small isolated well right above its row. Its source column runs straight down on
   metal2 to the row's gate bus, so node X stays short (about 2 fF to gnd and 2 fF to the ports).
@@ -43,7 +44,7 @@ Each came from `signoff run signoff/bh_rect.toml --only drc` or from `make lvs-r
   `set_y_to_guard 0.58`, which moves the ring 0.36 um further out on both ends.
 - **Gate stubs short of their pads.** The pads move with the device core when the ring grows, so the
   metal2 stubs drawn from the ring's top missed them (M2.d, M2.b). The stubs now start from the ring's
-  centre line. M3's source extension also stopped 0.19 um short of its column and now overlaps it.
+  mid-height. M3's source extension also stopped 0.19 um short of its column and now overlaps it.
 - **Hole in the thick oxide.** Each generated cell writes its own ThickGateOx, and the three rings of
   the mirror row, of two core heights, leave a hole over M2 that is 0.84 um from the row's top edge
   (TGO.f). The script gives the row one ThickGateOx rectangle through the `MASKHINTS_THKOX` property.
