@@ -64,8 +64,8 @@ C {lab_pin.sym} -1580 100 2 0 {name=l16 sig_type=std_logic lab=rfp}
 T {240u in 24 fingers: drop at the crest pulse, 20 mV more vrect at slow_cold and 3.6 Vpp than 120u, for about 1.3 points of efficiency} -1510 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} -850 -450 0 0 {name=D1
 model=isolbox
-l=8u
-w=6u
+l=6.8u
+w=8.82u
 spiceprefix=X
 }
 C {lab_pin.sym} -850 -510 2 0 {name=l17 sig_type=std_logic lab=rfn}
@@ -74,14 +74,14 @@ C {lab_pin.sym} -850 -390 2 0 {name=l19 sig_type=std_logic lab=gnd}
 T {p-well of M3} -790 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} -850 100 0 0 {name=D2
 model=isolbox
-l=24u
-w=20u
+l=25.2u
+w=16.4u
 spiceprefix=X
 }
 C {lab_pin.sym} -850 40 2 0 {name=l20 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -850 100 2 0 {name=l21 sig_type=std_logic lab=vrect}
 C {lab_pin.sym} -850 160 2 0 {name=l22 sig_type=std_logic lab=gnd}
-T {p-well of M4, kept square. ngspice-45 steps its sidewall charge at 0.35 V forward, which stops some start-up runs, and a longer edge stops more} -790 50 0 0 0.2 0.2 {}
+T {p-well of M4, as drawn around the device and its guard ring} -790 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -500 0 0 {name=M7
 l=0.45u
 w=6u
@@ -136,8 +136,8 @@ C {lab_pin.sym} 20 100 2 0 {name=l38 sig_type=std_logic lab=rfn}
 T {240u in 24 fingers: drop at the crest pulse, 20 mV more vrect at slow_cold and 3.6 Vpp than 120u, for about 1.3 points of efficiency} 90 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 750 -450 0 0 {name=D3
 model=isolbox
-l=8u
-w=6u
+l=6.8u
+w=8.82u
 spiceprefix=X
 }
 C {lab_pin.sym} 750 -510 2 0 {name=l39 sig_type=std_logic lab=rfp}
@@ -146,14 +146,14 @@ C {lab_pin.sym} 750 -390 2 0 {name=l41 sig_type=std_logic lab=gnd}
 T {p-well of M7} 810 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 750 100 0 0 {name=D4
 model=isolbox
-l=24u
-w=20u
+l=25.2u
+w=16.4u
 spiceprefix=X
 }
 C {lab_pin.sym} 750 40 2 0 {name=l42 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 750 100 2 0 {name=l43 sig_type=std_logic lab=vrect}
 C {lab_pin.sym} 750 160 2 0 {name=l44 sig_type=std_logic lab=gnd}
-T {p-well of M8, kept square. ngspice-45 steps its sidewall charge at 0.35 V forward, which stops some start-up runs, and a longer edge stops more} 810 50 0 0 0.2 0.2 {}
+T {p-well of M8, as drawn around the device and its guard ring} 810 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -1600 350 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} -1600 320 2 0 {name=l45 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -1600 380 2 0 {name=l46 sig_type=std_logic lab=gnd}
