@@ -52,27 +52,6 @@ spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=lcrp sig_type=std_logic lab=vrect}
 C {lab_pin.sym} 2400 30 0 1 {name=lcrm sig_type=std_logic lab=zc}
 T {10 pF: the Miller plate follows a vrect ramp, so the wide pass device does not push vout up before the pull-up acts} 2470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C1
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=lc1p sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1200 30 0 1 {name=lc1m sig_type=std_logic lab=gnd}
-T {gate wire} 1270 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C2
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 1 {name=lc2p sig_type=std_logic lab=vout}
-C {lab_pin.sym} 1600 30 0 1 {name=lc2m sig_type=std_logic lab=gnd}
-T {output wire} 1670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C3
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 1 {name=lc3p sig_type=std_logic lab=fb}
-C {lab_pin.sym} 2000 30 0 1 {name=lc3m sig_type=std_logic lab=gnd}
-T {feedback wire} 2070 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MB1
 l=4u
 w=1u
