@@ -1,8 +1,8 @@
 # PASS DEVICE
-# One row of devices in abutting-free guard rings under a metal3 channel, one track per net, with the
+# One row of devices, each in its own guard ring, under a metal3 channel with one track per net, and the
 # Miller and ramp capacitors above. Every drain, source and gate leaves its device upwards on metal2 and
 # drops a via2 onto its track. Sources on the ring's own net (gnd, or vrect for PMOS) are tied to the
-# ring by metal2 below the device. The nulling resistor stands in the gap between the capacitors.
+# ring inside the device. The nulling resistor stands in the gap between the capacitors.
 drc off
 load bh_pass -silent
 units microns
@@ -99,7 +99,7 @@ proc device {name type w l nf even odd gate x} {
         if {$net eq $ring_net && $nf > 1} {
             paint_box metal2 [expr {$column - 0.1}] 0 [expr {$column + 0.1}] 0.7
         } elseif {$net eq $ring_net} {
-            set middle [expr {($w + 1.18) / 2.0}]
+            set middle [expr {$ring_top / 2.0}]
             set ring [expr {$i ? $x + 1.02 + $pitch : $x}]
             paint_box metal1 $column [expr {$middle - 0.15}] $ring [expr {$middle + 0.15}]
             paint_box metal2 [expr {$column - 0.1}] 0.2 [expr {$column + 0.1}] 1.0
@@ -124,13 +124,14 @@ proc device {name type w l nf even odd gate x} {
     set middle [expr {$first + $l / 2.0}]
     paint_box via1 [expr {$middle - 0.105}] [expr {$ring_top - 0.58}] [expr {$middle + 0.105}] [expr {$ring_top - 0.29}]
     line_to_track $gate $middle 0.21 [expr {$ring_top - 0.58}]
+
     # A foot at the ring's lower-left corner reaches the group's strap.
     paint_box metal1 [expr {$x - 0.08}] -0.7 [expr {$x + 0.3}] 0.0
     return [expr {$x + 1.02 + $nf * $pitch}]
 }
 
 # ROW
-# Rings 2 um apart, centre line to centre line; a 4 um step between the NMOS and PMOS groups.
+# Rings are 2 um apart centre line to centre line, and the PMOS group starts 4 um after the NMOS group.
 set x 0.0
 foreach {name type w l nf even odd gate} $nmos_row {
     set right [device $name $type $w $l $nf $even $odd $gate $x]
@@ -235,7 +236,7 @@ strap vrect $vrect_x [expr {$cap_bottom - 2.0}]
 paint_box via4 [expr {$vrect_x - 1.4}] [expr {$cap_bottom - 5.4}] [expr {$vrect_x + 1.4}] [expr {$cap_bottom - 2.1}]
 
 # TRACK METAL
-# Each track runs between its outermost lines; the ports sit at its left end.
+# Each track runs between its outermost lines, and the ports sit at its left end.
 proc port_label {name layer left bottom right top number} {
     paint_box $layer $left $bottom $right $top
     label $name c $layer
