@@ -61,7 +61,8 @@ rises 10% above its final value, the pull-up fires, and vout then swings between
 with a period of about 0.45 us for some 4 us, while the gate jumps between 1.11 V and 1.84 V (the step
 bench's deck from that run at range12=0, rerun by ngspice with vout, the gate, up2 and up3 written out).
 This is the relaxation of the pull-up described in the note on load steps in regulation (Size of the
-step).
+step). The same run at the other corners (`--corner slow_cold`, `--corner fast_hot`) gives 18 and 10
+crossings at slow_cold and 4 and 2 at fast_hot, in the 1.0 V and 1.2 V ranges.
 
 To find the cause, we put the extracted netlist in place of build/netlist/bh_pass.spice, removed groups
 of its wiring capacitors and ran `signoff sim signoff/binharv.toml step --corner tt --samples 0 --at
