@@ -81,8 +81,35 @@ range12=0` on each.
 The pull-up's threshold node up2 (MU2 against MU3, driving the MU4 and MU8 switches) rings with about
 5 fF of wiring. Its track now runs 55 um, from MU3 to MU2 at the start of the PMOS group. A tighter
 placement would cut the 35 fF, but hardly below the 5 fF at which it still rings, so the fix belongs in
-the circuit rather than in this layout. It is open, and step_ringing fails with the drawn cell until
-then.
+the circuit rather than in this layout.
+
+## Faster release of up2
+
+up2 is pulled up by MU2 with the mirrored current of MFU and released only by MU3's one unit of bias
+current, so each fire of the pull-up ends late by about C(up2)/I(MU3), and the late end sets off the
+next undershoot. We tried each change on the extracted netlist with the step bench's deck at tt in the
+1.0 V range (crossings after the step down, 14 before):
+
+| change | crossings | note |
+|---|---|---|
+| MU3 two units, tail (MB4 to MB7) twice | 12 | |
+| MU3 two units alone | 0 | threshold moves out to about 7% |
+| MU3 four units, tail four times | 0 | iq 10.5 uA at tt, over the 8 uA of the specification |
+| MU3 four units, MU2 four times MU1 | 4 | the larger MU2 loads up1 |
+| MU3 two units, MVU 4 um | 2 | |
+| MU3 three units, MVU 1.34 um | 0 | |
+
+The last one keeps the threshold. In weak inversion the pull-up fires when MFU's share of the tail is
+twice what it is at balance, and with MVU at two thirds of MFU that happens when MFU carries three of
+the tail's four units, so the threshold stays near 3% above vref. MFU's current at balance now flows
+through MU1 and MU2 into MU3, which adds 0.35 uA to the quiescent current (7.31 uA at tt). The
+schematic and layout/bh_pass.tcl carry it. With the drawn cell:
+
+| run | result |
+|---|---|
+| `signoff run signoff/bh_pass.toml -j 2` | SIGNOFF PASS |
+| `signoff sim signoff/binharv.toml step --samples 0` | step_ringing 0 to 1 at every corner, step_settle 9.0 to 17.3 us |
+| `signoff sim signoff/binharv.toml quiescent --samples 0` | iq 7.31 to 7.32 uA at tt, loop_balance 0.06 to 0.91 mV, regulation_still 0.02 to 3.07 mV |
 
 ## Faults found on the way
 

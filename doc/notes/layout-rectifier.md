@@ -33,7 +33,7 @@ the schematic has 24 um by 20 um. The drawn wells are:
 | D2, D4 | M4, M8 | 24, 20 um | 25.2, 16.4 um |
 | D1, D3 | M3, M7 | 8, 6 um | 6.8, 8.82 um |
 
-The schematic is not changed yet, so the whole circuit still simulates the old wells.
+The schematic now has the drawn sizes, so the whole circuit simulates the drawn wells. At tt the rectifier bench gives 1.2589 V with them against 1.2583 V with the old ones (`signoff sim signoff/binharv.toml rectifier --corner tt --samples 0`).
 
 ## Faults on the way
 
@@ -95,8 +95,9 @@ Magic's extraction alone cannot take the schematic's place in benches/rectifier.
 on each `dincaparea_mod` of D1 to D4 after every reset, and ngspice stops with "no such device or
 model name xrect.xd1.xdpwdnw:dincaparea_mod". With the wells of build/layout/bh_rect.spice the steady
 state is reached (1.2427 V at tt), but the probes on M1, M2 and M6 name schematic devices, so the
-reverse charge and stack current fail and the run is void. benches/rectifier_cell.sp drops the probes
-and the storage cell, and keeps the fcs setting, so it still needs the wells under their schematic
+reverse charge and stack current fail and the run is void. benches/rectifier_cell.sp shares the deck
+benches/rectifier.inc with the rectifier bench, but turns the probes off and puts an ideal capacitor in
+place of the storage cell. It keeps the fcs setting, so it still needs the wells under their schematic
 names.
 
 Without the wells the drawn cell does not settle. In a copy of the cell bench without the fcs lines the
