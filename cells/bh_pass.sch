@@ -217,7 +217,7 @@ C {lab_pin.sym} 3220 1230 0 1 {name=lmb7s sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 3220 1200 0 1 {name=lmb7b sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 800 0 0 {name=MVU
 l=1u
-w=1.34u
+w=12u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -226,7 +226,7 @@ C {lab_pin.sym} 2020 770 0 1 {name=lmvud sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1980 800 0 0 {name=lmvug sig_type=std_logic lab=vref}
 C {lab_pin.sym} 2020 830 0 1 {name=lmvus sig_type=std_logic lab=sbu}
 C {lab_pin.sym} 2020 800 0 1 {name=lmvub sig_type=std_logic lab=gnd}
-T {bleed path, a third of MFU: with the three-unit threshold the pull-up still starts 3% high} 2070 790 0 0 0.2 0.2 {}
+T {bleed path, 6 times MFU: pull-up starts 3% high} 2070 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 800 0 0 {name=MFU
 l=1u
 w=2u
@@ -263,7 +263,7 @@ C {lab_pin.sym} 2420 400 0 1 {name=lmu2b sig_type=std_logic lab=vrect}
 T {1:1 copy against MU3} 2470 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 400 0 0 {name=MU3
 l=4u
-w=3u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -272,7 +272,7 @@ C {lab_pin.sym} 2820 370 0 1 {name=lmu3d sig_type=std_logic lab=up2}
 C {lab_pin.sym} 2780 400 0 0 {name=lmu3g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2820 430 0 1 {name=lmu3s sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2820 400 0 1 {name=lmu3b sig_type=std_logic lab=gnd}
-T {three-unit threshold current: drains up2 fast enough that its wiring does not make the pull-up ring} 2870 390 0 0 0.2 0.2 {}
+T {one-unit threshold current} 2870 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 400 0 0 {name=MU4
 l=0.5u
 w=1u

@@ -27,9 +27,9 @@ set nmos_row {
     MB5 nmos 1 4 1 sbu gnd nbias
     MB6 nmos 1 4 1 sbu gnd nbias
     MB7 nmos 1 4 1 sbu gnd nbias
-    MVU nmos 0.67 1 2 vout sbu vref
+    MVU nmos 6 1 2 vout sbu vref
     MFU nmos 2 1 1 up1 sbu fb
-    MU3 nmos 3 4 1 up2 gnd nbias
+    MU3 nmos 1 4 1 up2 gnd nbias
     MU4 nmos 1 0.5 1 up3 up4 up2
     MU5 nmos 7 1 2 up4 gnd nbias
     MU8 nmos 4 0.5 1 vout up5 up2

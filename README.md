@@ -18,11 +18,11 @@ cap_cmim capacitors.
 
 | cell | view | function |
 |---|---|---|
-| bh_rect | xschem | NMOS current-mirror bridge, M1 to M8, high-side diodes (240 um) and M3/M7 in isolated p-wells tied to their port |
+| bh_rect | xschem, Magic | NMOS current-mirror bridge, M1 to M8, high-side diodes (240 um) and M3/M7 in isolated p-wells tied to their port, drawn |
 | bh_cstore | xschem, Magic | storage cap_cmim, 29.4 pF, drawn |
 | bh_vref | xschem | self-biased beta multiplier with start-up, ramp compensation, current-mode output and 4-bit trim (1.24% steps), vref 0.90 V, nbias |
 | bh_ota | xschem, Magic | five-transistor NMOS-input error amplifier, 1 uA tail from nbias, drawn with pair and mirror common-centroid |
-| bh_pass | xschem | PMOS pass device (320 um), 20 pF Miller cap with rhigh nulling resistor, 10 pF ramp cap, bleed, gate pull-up and pull-down start-up paths |
+| bh_pass | xschem, Magic | PMOS pass device (320 um), 20 pF Miller cap with rhigh nulling resistor, 10 pF ramp cap, bleed, gate pull-up and pull-down start-up paths, drawn |
 | bh_div | xschem, Magic | rhigh divider at 2 uA, PMOS range switch above the reset tap, drawn |
 | bh_cout | xschem | output cap_cmim, 29.4 pF |
 | bh_por | xschem | reset comparator, headroom detector, vrect slope detector, RC delay and Schmitt output |
@@ -147,12 +147,20 @@ checking bench of the search, its reset test and its flow are not built yet.
 
 ## Layout
 
-bh_cstore, bh_div and bh_ota are drawn, each by one Magic Tcl script in layout/ that places the kit's
-device generators and wires them. `make layout` writes their GDS into build/layout/. Each has a
-configuration of kind analog of its own (signoff/CELL.toml) with DRC, LVS and one row on the block
-alone, and the whole circuit simulates their extracted netlists. The amplifier's input pair is placed
-A B B A A B B A and its mirror A B B A, each between dummies. Pictures in doc/layout/ are made by
-`make pictures` (layout/picture.py). bh_rect and bh_pass are not drawn yet.
+The power path (bh_rect, bh_cstore, bh_pass, bh_ota and bh_div) is drawn, each cell by one Magic Tcl
+script in layout/ that places the kit's device generators and wires them. `make layout` writes their
+GDS into build/layout/. Each has a configuration of kind analog of its own (signoff/CELL.toml) with
+DRC, LVS and one row on the block alone. The amplifier's input pair is placed A B B A A B B A and its
+mirror A B B A, each between dummies, and the rectifier's mirrors are placed M1 M2 M1 and M5 M6 M5.
+Pictures in doc/layout/ are made by `make pictures` (layout/picture.py).
+
+The whole circuit simulates the extracted netlists of bh_cstore, bh_div, bh_ota and bh_pass. bh_rect
+is still simulated from its schematic, whose wells now have the drawn sizes. Magic's IHP extraction has
+no isolbox device, so the sign-off's LVS cannot find its four wells, and its benches cannot set the
+wells' junction models in the extracted netlist that `make layout` writes with the wells added
+(doc/notes/layout-rectifier.md). Both stay open in signoff/pending with reasons that start with
+'tool:'. In their place `make lvs-rect`, part of `make check`, runs Netgen on Magic's extraction
+against the schematic without the wells and wire loads, and fails on any other difference.
 
 The figures below are from the same CI run, over the three corners, on the extracted layouts.
 

@@ -86,30 +86,32 @@ the circuit rather than in this layout.
 ## Faster release of up2
 
 up2 is pulled up by MU2 with the mirrored current of MFU and released only by MU3's one unit of bias
-current, so each fire of the pull-up ends late by about C(up2)/I(MU3), and the late end sets off the
-next undershoot. We tried each change on the extracted netlist with the step bench's deck at tt in the
-1.0 V range (crossings after the step down, 14 before):
+current less what MFU still carries at balance, so each fire of the pull-up ends late by about
+C(up2)/I(MU3), and the late end sets off the next undershoot. We tried each change on the extracted
+netlist with the step bench's deck at tt in the 1.0 V range (crossings after the step down, 14 before),
+and the promising ones also with the startup bench's decks at fast_hot (2 us ramp, 1.0 V range) and at
+tt (carrier lost and back, no load, 1.2 V range):
 
-| change | crossings | note |
-|---|---|---|
-| MU3 two units, tail (MB4 to MB7) twice | 12 | |
-| MU3 two units alone | 0 | threshold moves out to about 7% |
-| MU3 four units, tail four times | 0 | iq 10.5 uA at tt, over the 8 uA of the specification |
-| MU3 four units, MU2 four times MU1 | 4 | the larger MU2 loads up1 |
-| MU3 two units, MVU 4 um | 2 | |
-| MU3 three units, MVU 1.34 um | 0 | |
+| change | crossings | overshoot, fast_hot | carrier return, tt |
+|---|---|---|---|
+| none, schematic with wire loads | 1 | 9.0% | 4.3% |
+| none, drawn | 14 | 10.5% | 2.9% |
+| MU3 two units, tail (MB4 to MB7) twice | 12 | | |
+| MU3 two units alone, threshold out to about 7% | 0 | 19.4% | 5.2% |
+| MU3 four units, tail four times | 0 | | iq 10.5 uA at tt |
+| MU3 four units, MU2 four times MU1 | 4 | | |
+| MU3 two units, MVU 4 um | 2 | 14.2% | 4.5% |
+| MU3 three units, MVU 1.34 um | 0 | 15.9% | 12.1% |
+| MU9 half as wide, less pull-down on vout | 14 | | |
 
-The last one keeps the threshold. In weak inversion the pull-up fires when MFU's share of the tail is
-twice what it is at balance, and with MVU at two thirds of MFU that happens when MFU carries three of
-the tail's four units, so the threshold stays near 3% above vref. MFU's current at balance now flows
-through MU1 and MU2 into MU3, which adds 0.35 uA to the quiescent current (7.31 uA at tt). The
-schematic and layout/bh_pass.tcl carry it. With the drawn cell:
-
-| run | result |
-|---|---|
-| `signoff run signoff/bh_pass.toml -j 2` | SIGNOFF PASS |
-| `signoff sim signoff/binharv.toml step --samples 0` | step_ringing 0 to 1 at every corner, step_settle 9.0 to 17.3 us |
-| `signoff sim signoff/binharv.toml quiescent --samples 0` | iq 7.31 to 7.32 uA at tt, loop_balance 0.06 to 0.91 mV, regulation_still 0.02 to 3.07 mV |
+Every change that releases up2 faster ends the pull-up's action early in the start-up as well, and the
+start-up overshoot, already over its 5% at fast_hot, grows by 4 to 9 points. A smaller MVU also takes
+bleed current off vout. The last sizing passed step_ringing at every corner of the whole circuit (0 to
+1 crossings) but failed reset_carrier_return at 12.1%, so none is kept. The cell stays at the
+schematic's sizes and step_ringing stays open with the drawn cell. The step bench figures are from
+`signoff sim signoff/binharv.toml step --samples 0` and the start-up figures from the decks of
+`signoff sim signoff/binharv.toml startup --samples 0`, each rerun by ngspice on an edited copy of the
+extracted netlist.
 
 ## Faults found on the way
 
