@@ -41,3 +41,17 @@ range12=0 --at iload=20e-6`, schematic). The function bench at the same point, c
 state at 0.991 V from a vrect of 1.002 V (doc/notes/ldo-low-range-dropout.md), so the circuit
 regulates there. The missing piece is an
 operating point of the whole front end with vrect near 1.0 V at slow_cold.
+
+## A sample without a table
+
+In one CI run (`bash .ci/run` of the drawn pass device) mismatch sample 10 at tt lost every regulation
+row, because its trim table stopped at code 7: Newton failed there and ngspice's fallback, a 10 us
+power-up, ended with fb 133 mV above vref. The table now starts Newton from a nodeset at the regulated
+point and gives the fallback 100 us, and a code that is out of regulation, or whose step from the code
+below is outside a quarter to two and a half nominal steps, is taken again by the power-up alone. With
+that, codes 0 to 14 of the sample run (1.0555 to 1.2596 V, steps of 14.7 mV), but code 15 still has no
+point. Newton lands on 1.519 V with fb at vref, so the reference sits on a high branch near 1.13 V, and
+the power-up from the 1.7 V supply is still rising at 0.943 V after 100 us and at 1.186 V after 400 us
+(a copy of that run's deck started at code 14). The other samples reach their code 15 within 15 mV of
+code 14. The sample stays open in signoff/pending until we know whether the reference at its top code
+starts that slowly in the circuit itself.
