@@ -44,41 +44,41 @@ cap_cmim capacitors.
 
 ## Results
 
-Every figure below comes from the CI run of commit 9d3a41a: `bash .ci/run` in a fresh clone, with an
+Every figure below comes from the CI run of commit 11ef8f0: `bash .ci/run` in a fresh clone, with an
 empty HOME and nothing else running on the 8-core machine. It ended SIGNOFF OPEN, with every failing
-row on the list in `signoff/pending`, and took 33 minutes 12 seconds of wall time and 15,658 s of CPU
-(user and system, measured by `/usr/bin/time -v`), over the 30 minutes aimed at. The figures are from
-the schematics, except for bh_cstore, bh_div and bh_ota, which are simulated from their extracted
-layouts. bh_rect and bh_pass are not drawn yet, so the rows that name the extracted core are judged
-with those two on the schematic. Each corner column spans the row's conditions there; the mismatch
-column spans the samples at tt. The table is printed by `python3 doc/results.py` from that run's
-report.json and values.csv, and a row with an error there shows no figures.
+row on the list in `signoff/pending`, and took 38 minutes 28 seconds of wall time and 17,608 s of CPU
+(user and system, measured by `/usr/bin/time -v`), over the 30 minutes aimed at. bh_cstore, bh_div,
+bh_ota and bh_pass are simulated from their extracted layouts, and bh_rect, bh_vref, bh_cout and bh_por
+from their schematics, so the rows that name the extracted core are judged with the rectifier on its
+schematic. Each corner column spans the row's conditions there, and the mismatch column spans the
+samples at tt. The table is printed by `python3 doc/results.py` from that run's report.json and
+values.csv, and a row with an error there shows no figures.
 
 | row | limit | tt | slow_cold | fast_hot | mismatch at tt | status |
 |---|---|---|---|---|---|---|
-| function_typical | 1.08 to 1.32 V | 1.199 |  |  |  | pass |
-| function_corners | 1.08 to 1.32 V | 1.199 | 1.215 | 1.18 |  | pass |
-| function_drift | at most 10 mV | 0.415 | 0.168 | 0.524 |  | pass |
-| vout_12 | 1.152 to 1.248 V | 1.199 to 1.203 | 1.194 to 1.201 | 1.208 to 1.209 |  | pass |
+| function_typical | 1.08 to 1.32 V | 1.195 |  |  |  | pass |
+| function_corners | 1.08 to 1.32 V | 1.195 | 1.221 | 1.178 |  | pass |
+| function_drift | at most 10 mV | 0.513 | 0.508 | 0.215 |  | pass |
+| vout_12 | 1.152 to 1.248 V | 1.195 to 1.201 | 1.193 to 1.197 | 1.206 to 1.21 |  | pass |
 | vout_12_mismatch | 1.152 to 1.248 V |  |  |  |  | error |
-| vout_10 | 0.96 to 1.04 V |  |  |  |  | error |
-| vout_10_mismatch | 0.96 to 1.04 V |  |  |  | 0.9899 to 0.9999 (10 runs) | pass |
-| drift_12 | at most 10 mV | 0.415 to 0.603 | 0.136 to 0.861 | 0.284 to 0.508 |  | pass |
+| vout_10 | 0.96 to 1.04 V | 0.9959 | 0.9875 | 1.003 |  | pass |
+| vout_10_mismatch | 0.96 to 1.04 V |  |  |  |  | error |
+| drift_12 | at most 10 mV | 0.034 to 0.513 | 0.072 to 0.076 | 0.056 to 0.256 |  | pass |
 | drift_12_mismatch | at most 10 mV |  |  |  |  | error |
-| drift_10 | at most 10 mV |  |  |  |  | error |
-| drift_10_mismatch | at most 10 mV |  |  |  | 0.021 to 0.66 (10 runs) | pass |
-| ripple | at most 10 mV | 0.1912 | 0.1412 | 0.2185 |  | pass |
-| ripple_mismatch | at most 10 mV |  |  |  | 0.176 to 0.196 (10 runs) | pass |
-| efficiency | at least 15 % | 21.46 | 24.81 | 18.77 |  | pass |
-| efficiency_mismatch | at least 15 % |  |  |  | 21.31 to 21.64 (10 runs) | pass |
-| phase_margin | at least 50 deg | 72.05 to 88.33 | 75.77 to 92.35 | 69.4 to 84.19 |  | pass |
-| phase_margin_mismatch | at least 50 deg |  |  |  |  | error |
-| reset_release | at most 10 % | 2.491 to 2.656 | 0.6509 to 1.881 | 2.905 to 2.953 |  | pass |
-| reset_release_mismatch | at most 10 % |  |  |  | 1.041 to 3.361 (20 runs) | pass |
-| reference_startup | at most 5 us | 2.925 to 2.955 | 3.57 to 4.02 | 2.24 to 2.325 |  | pass |
-| reference_startup_mismatch | at most 5 us |  |  |  | 2.91 to 2.995 (20 runs) | pass |
-| iq | at most 8 uA | 6.958 to 6.965 |  |  |  | pass |
-| iq_mismatch | at most 8 uA |  |  |  | 6.499 to 7.28 (20 runs) | pass |
+| drift_10 | at most 10 mV | 0.245 | 0.106 | 0.329 |  | pass |
+| drift_10_mismatch | at most 10 mV |  |  |  |  | error |
+| ripple | at most 10 mV | 0.201 | 0.1435 | 0.2266 |  | pass |
+| ripple_mismatch | at most 10 mV |  |  |  |  | error |
+| efficiency | at least 15 % | 21.59 | 24.71 | 18.55 |  | pass |
+| efficiency_mismatch | at least 15 % |  |  |  |  | error |
+| phase_margin | at least 50 deg | 71.39 to 87.96 | 75.18 to 92.11 | 68.73 to 83.78 |  | pass |
+| phase_margin_mismatch | at least 50 deg |  |  |  | 70.24 to 88.95 (40 runs) | pass |
+| reset_release | at most 10 % | 2.326 to 2.655 | 0.6217 to 1.761 | 1.238 to 1.244 |  | pass |
+| reset_release_mismatch | at most 10 % |  |  |  | 1.373 to 3.192 (20 runs) | pass |
+| reference_startup | at most 5 us | 3.015 to 3.065 | 3.96 to 4.25 | 2.53 to 2.59 |  | pass |
+| reference_startup_mismatch | at most 5 us |  |  |  | 2.99 to 3.14 (20 runs) | pass |
+| iq | at most 8 uA | 6.959 to 6.965 |  |  |  | pass |
+| iq_mismatch | at most 8 uA |  |  |  | 6.531 to 7.249 (20 runs) | pass |
 | model_agreement | at most 15 mV |  |  |  |  | fail |
 | model_settle | at most 5 us |  |  |  |  | fail |
 | model_release | at most 5 us |  |  |  |  | fail |
@@ -86,40 +86,45 @@ report.json and values.csv, and a row with an error there shows no figures.
 | logic_reset | at most 0 |  |  |  |  | fail |
 | logic_slack | at least 0 ns |  |  |  |  | fail |
 | logic_routed | at most 0 |  |  |  |  | fail |
-| untrimmed_error | at most 5 % | 0.0545 | 1.214 | 1.702 |  | not run, stretch |
-| untrimmed_error_mismatch | at most 5 % |  |  |  | 0.1432 to 3.869 (10 runs) | not run, stretch |
-| efficiency_typical | at least 22 % | 21.46 |  |  |  | not run, stretch |
-| startup_settle | at most 5 us | 3.015 to 3.38 | 4.995 to 5.265 | 2.21 to 2.575 |  | fail |
-| startup_overshoot | at most 5 % | 0.004134 to 0.008496 | 0.01009 to 0.03579 | 7.503 to 9.039 |  | fail |
-| reset_release_no_load | at most 10 % | 2.019 to 2.67 | 1.948 to 2.073 | 2.966 to 3.365 |  | pass |
-| reset_slow_ramp | at most 10 % | 2.206 to 2.968 | 0.02614 to 1.833 | 2.926 to 3.423 |  | pass |
-| reset_fade | at most 10 % | 6.066 to 7.864 | 4.376 to 6.385 | 4.146 to 8.425 |  | pass |
-| no_load_output | at most 10 % | 0.1215 to 0.1968 | 3.121 to 3.246 | 1.156 to 1.251 |  | pass |
-| loop_balance | at most 10 mV | 0.6364 to 0.6439 | 0.09519 to 0.4607 | 0.9098 to 0.914 |  | pass |
-| step_ringing | at most 1 | 1 | 0 | 1 |  | pass |
-| step_settle | at most 20 us | 10.79 to 11.35 | 13.77 to 14.59 | 8.96 to 9.67 |  | pass |
-| reset_carrier_loss | at most 10 % | 1.311 to 3.958 | 1.028 to 6.842 | 1.77 to 3.984 |  | pass |
-| reset_carrier_return | at most 10 % | 3.107 to 4.265 | 3.198 to 6.594 | 2.966 to 3.646 |  | pass |
-| reset_ramp_100us | at most 10 % | 2.756 to 3.137 | 0.03853 to 3.01 | 3.121 to 3.695 |  | pass |
-| reset_ramp_1ms | at most 10 % | 2.899 to 5.937 | 2.938 to 3.648 | 0.8459 to 6.352 |  | pass |
+| untrimmed_error | at most 5 % | 0.4221 | 1.766 | 1.846 |  | not run, stretch |
+| untrimmed_error_mismatch | at most 5 % |  |  |  |  | not run, stretch |
+| efficiency_typical | at least 22 % | 21.59 |  |  |  | not run, stretch |
+| startup_settle | at most 5 us | 3.055 to 3.41 | 5.06 to 5.335 | 2.435 to 2.465 |  | fail |
+| startup_overshoot | at most 5 % | 0.00402 to 0.008272 | 0.0101 to 0.03592 | 8.666 to 10.49 |  | fail |
+| reset_release_no_load | at most 10 % | 1.942 to 2.353 | 1.804 to 1.929 | 2.189 to 4.02 |  | pass |
+| reset_slow_ramp | at most 10 % | 2.069 to 2.438 | 0.04022 to 1.993 | 3.419 to 3.505 |  | pass |
+| reset_fade | at most 10 % | 6.075 to 7.896 | 4.409 to 6.396 | 4.145 to 8.445 |  | pass |
+| no_load_output | at most 10 % | 0.1161 to 0.1913 | 3.118 to 3.242 | 1.161 to 1.256 |  | pass |
+| loop_balance | at most 10 mV | 0.593 to 0.6002 | 0.1349 to 0.4264 | 0.8768 to 0.8801 |  | pass |
+| regulation_still | at most 5 mV | 0.02588 to 0.2781 | 0.3151 to 3.193 | 0.01929 to 734.9 |  | fail |
+| step_ringing | at most 1 | 8 to 14 | 10 to 18 | 2 to 4 |  | fail |
+| step_settle | at most 20 us | 10.73 to 11.41 | 13.81 to 14.75 | 9.145 to 9.87 |  | pass |
+| reset_carrier_loss | at most 10 % | 1.332 to 3.984 | 1.04 to 6.81 | 1.758 to 3.989 |  | pass |
+| reset_carrier_return | at most 10 % | 2.358 to 3.704 | 1.784 to 6.564 | 2.19 to 4.021 |  | pass |
+| reset_ramp_100us | at most 10 % | 3.65 to 3.986 | 0.05558 to 3.624 | 3.807 to 4.313 |  | pass |
+| reset_ramp_1ms | at most 10 % | 2.902 to 5.922 | 2.928 to 3.648 | 0.8451 to 6.327 |  | pass |
 
 | trim code | tt | slow_cold | fast_hot | mismatch at tt |
 |---|---|---|---|---|
 | regulation runs | 8 | 5 | 10 | 5, 6, 7, 8, 9, 10 |
 
-Figures of the rows marked error, read from the same run's logs:
+Figures of the rows marked error, read from the same run's logs. Sample 10 at tt has no trim table
+(its code 15 has no regulated point), and the other nine samples give:
 
-- vout_12_mismatch and drift_12_mismatch: 19 of 20 runs give 1.192 to 1.208 V after trim; sample 4 at
-  4.6 Vpp has no steady state.
-- vout_10 and drift_10: 0.998 V at tt and 1.004 V at fast_hot after trim; slow_cold has no operating
-  point.
-- phase_margin_mismatch: 38 of 40 runs give 69.4 degrees or more; samples 1 and 5 at 40 uA in the
-  1.0 V range have no operating point.
+- vout_12_mismatch: 1.190 to 1.200 V at 4.2 Vpp and 1.197 to 1.206 V at 4.6 Vpp, trim codes 5 to 10.
+- vout_10_mismatch: 0.9917 to 0.9994 V.
+- drift_12_mismatch and drift_10_mismatch: 0.07 to 0.53 mV.
+- ripple_mismatch: 0.18 to 0.20 mV, and efficiency_mismatch: 21.2 to 21.9%.
+
+regulation_still misses at fast_hot, 40 uA, in the 1.2 V range only (735 mV), where the drawn pass
+device holds a limit cycle of its pull-up. The same wiring makes step_ringing fail
+(doc/notes/layout-pass-device.md).
 
 
 The project adds rows of its own, from the cases of the design review: start-up settling and
 overshoot, reset on slow ramps, fades, carrier loss and linear ramps of 100 us and 1 ms, load steps,
-and the output and loop balance at no load. They are the rows after efficiency_typical above.
+the output and loop balance at no load, and the stillness of the output from a stiff supply. They are
+the rows after efficiency_typical above.
 
 Other figures:
 
@@ -137,7 +142,9 @@ nominal step (1.2075 V), so it ends on the highest code not above that threshold
 (benches/regulation.tcl) trims every corner and mismatch sample before it measures:
 
 1. The whole front end runs at 27 C with the corner's process, from a DC vrect of 1.7 V, in the 1.2 V
-   range at 40 uA, for all 16 codes in one ngspice run, through the sign-off's netlist and seed.
+   range at 40 uA, for all 16 codes in one ngspice run, through the sign-off's netlist and seed. A code
+   out of regulation, or whose step from the code below is out of line, is taken again by a 100 us
+   power-up, and the bench fails if that does not mend it.
 2. The table feeds the static model model/bh_vout_code.sv, and the search runs on it in Icarus
    (benches/trim_search.sv).
 3. The code found is strapped onto the RF steady-state point at the corner's own temperature and supply.
@@ -169,6 +176,8 @@ The figures below are from the same CI run, over the three corners, on the extra
 | bh_cstore | 20,535 um2 | storage_capacitance, at least 26 pF | 26.6 to 32.4 pF |
 | bh_div | 2,747 um2 | divider_ratio, at most 0.5% | 0.02 to 0.13% |
 | bh_ota | 1,026 um2 | amplifier_gain, at least 30 dB | 36.4 to 38.1 dB |
+| bh_pass | 31,845 um2 | pass_dropout, at most 80 mV | 1.15 to 2.29 mV |
+| bh_rect | 1,619 um2 | rectifier_drop, at least 1.23 V | not judged (signoff/pending) |
 
 ## Using it
 
