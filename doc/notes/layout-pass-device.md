@@ -113,6 +113,13 @@ schematic's sizes and step_ringing stays open with the drawn cell. The step benc
 `signoff sim signoff/binharv.toml startup --samples 0`, each rerun by ngspice on an edited copy of the
 extracted netlist.
 
+## Limit cycle at fast_hot
+
+The same relaxation does not stop by itself at fast_hot with 40 uA in the 1.2 V range. From a stiff
+supply the quiescent bench sees 735 mV peak to peak over the last 5 us (regulation_still, in the CI run
+of commit 11ef8f0), where the schematic gave 0.01 mV. Every other corner, load and range stays below
+3.3 mV. It has the cause above and stays open with step_ringing.
+
 ## Faults found on the way
 
 Each was found by `signoff run signoff/bh_pass.toml -j 2 --only drc,lvs`.
