@@ -26,3 +26,22 @@ operating points fail in ngspice's transient fallback with "timestep too small".
 supplies in that fallback over 2 us (`optran 1 1 1 10n 100u 2u`) made all ten samples of that
 condition fail and left the nominal point out of regulation, so the bench keeps its unramped
 fallback.
+
+## Smaller capacitors of the pass device
+
+With bh_pass drawn, the CI run of commit 11ef8f0 gave 5.335 us at slow_cold in the 1.0 V range. We
+scaled the drawn plates in a copy of that run's extracted netlist and reran its startup deck by
+ngspice (slow_cold, 2 us ramp, 1.0 V range, 40 uA):
+
+| Cc | Cr | settling | overshoot | release error |
+|---|---|---|---|---|
+| 20 pF | 10 pF | 5.335 us | 0.04% | 1.8% |
+| 16 pF | 10 pF | 5.155 us | 0.02% | 1.8% |
+| 20 pF | 5 pF | 5.075 us | 0.03% | 1.7% |
+| 16 pF | 8 pF | 5.035 us | 0.02% | 1.8% |
+| 16 pF | 5 pF | 4.84 us | 0.02% | 1.6% |
+| 12.8 pF | 8 pF | 4.745 us | 0.01% | 1.6% |
+
+The last two meet the row at this point. Neither was run through the loop bench (Cc near 20 pF holds
+the margin at no load, R4), the start-up at fast_hot (Cr keeps the Miller plate on vrect during the
+ramp) or the load steps, so neither is taken into the cell yet.
