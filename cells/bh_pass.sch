@@ -36,22 +36,22 @@ C {lab_pin.sym} 400 30 0 1 {name=lrzm sig_type=std_logic lab=zc}
 T {nulling resistor, 28 kOhm} 470 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CC
 model=cap_cmim
-w=116e-6
-l=116e-6
+w=92.8e-6
+l=92.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=lccp sig_type=std_logic lab=zc}
 C {lab_pin.sym} 800 30 0 1 {name=lccm sig_type=std_logic lab=vout}
-T {Miller 20 pF, bottom plate on vout} 870 -10 0 0 0.2 0.2 {}
+T {Miller 12.8 pF, bottom plate on vout: settles within 5 us at slow_cold, margin above 60 deg} 870 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CR
 model=cap_cmim
-w=81.6e-6
-l=81.6e-6
+w=73e-6
+l=73e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=lcrp sig_type=std_logic lab=vrect}
 C {lab_pin.sym} 2400 30 0 1 {name=lcrm sig_type=std_logic lab=zc}
-T {10 pF: the Miller plate follows a vrect ramp, so the wide pass device does not push vout up before the pull-up acts} 2470 -10 0 0 0.2 0.2 {}
+T {8 pF: the Miller plate follows a vrect ramp, so the wide pass device does not push vout up before the pull-up acts} 2470 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MB1
 l=4u
 w=1u
@@ -273,6 +273,30 @@ C {lab_pin.sym} 2780 400 0 0 {name=lmu3g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2820 430 0 1 {name=lmu3s sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2820 400 0 1 {name=lmu3b sig_type=std_logic lab=gnd}
 T {one-unit threshold current} 2870 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 800 0 0 {name=MU10
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2820 770 0 1 {name=lmu10d sig_type=std_logic lab=up2}
+C {lab_pin.sym} 2780 800 0 0 {name=lmu10g sig_type=std_logic lab=up2}
+C {lab_pin.sym} 2820 830 0 1 {name=lmu10s sig_type=std_logic lab=up6}
+C {lab_pin.sym} 2820 800 0 1 {name=lmu10b sig_type=std_logic lab=gnd}
+T {diode load, damps the pull-up's loop with the wiring on up2} 2870 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 800 0 0 {name=MU11
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3220 770 0 1 {name=lmu11d sig_type=std_logic lab=up6}
+C {lab_pin.sym} 3180 800 0 0 {name=lmu11g sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 3220 830 0 1 {name=lmu11s sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3220 800 0 1 {name=lmu11b sig_type=std_logic lab=gnd}
+T {one unit, so a large excess still drives up2 to the rail} 3270 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 400 0 0 {name=MU4
 l=0.5u
 w=1u

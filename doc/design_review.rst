@@ -142,9 +142,11 @@ bh_cstore, bh_div and bh_ota.
      - About 20 variants of the paths themselves did not reach 10% (doc/notes/ldo-slow-ramp-recovery.md).
        The reset block now holds reset while vrect rises faster than about 0.17 V/us and restarts its
        delay on every trip, so release waits for the paths to settle.
-     - reset_slow_ramp, 3.4% at fast_hot, and the load-step rows step_ringing and step_settle at every
-       corner (run by CI). With bh_pass drawn, the 35 fF of wiring on the pull-up's threshold node makes
-       the pull-up ring after the load step down, so step_ringing is open (doc/notes/layout-pass-device.md).
+     - reset_slow_ramp, 2.9% at fast_hot, and the load-step rows step_ringing and step_settle at every
+       corner (run by CI). With bh_pass drawn, the wiring on the pull-up's threshold node made the
+       pull-up ring after the load step down, so its threshold node now carries a current-limited
+       diode load (doc/notes/layout-pass-device.md): 0 crossings at every corner, and regulation_still
+       at most 0.86 mV.
    * - T2
      - The reference follows the slope of vrect: 1.03 V during the 2 us ramp, 13.8% output overshoot
        at tt and 21.1% at fast_hot.

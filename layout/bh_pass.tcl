@@ -30,6 +30,8 @@ set nmos_row {
     MVU nmos 6 1 2 vout sbu vref
     MFU nmos 2 1 1 up1 sbu fb
     MU3 nmos 1 4 1 up2 gnd nbias
+    MU10 nmos 1 4 1 up2 up6 up2
+    MU11 nmos 1 4 1 up6 gnd nbias
     MU4 nmos 1 0.5 1 up3 up4 up2
     MU5 nmos 7 1 2 up4 gnd nbias
     MU8 nmos 4 0.5 1 vout up5 up2
@@ -52,7 +54,7 @@ set pmos_row {
 # Bottom to top, with widths. The gate is the top track, so that the resistor's line from above
 # crosses no device line.
 set track_list {vrect 1.2 vout 1.2 nbias 0.5 fb 0.5 vref 0.5 sbd 0.5 sbu 0.5 dn1 0.5 dn2 0.5
-    up1 0.5 up2 0.5 up3 0.5 up4 0.5 up5 0.5 uq1 0.5 gate 0.5}
+    up1 0.5 up2 0.5 up3 0.5 up4 0.5 up5 0.5 up6 0.5 uq1 0.5 gate 0.5}
 set channel_bottom 12.6
 set y $channel_bottom
 foreach {net width} $track_list {
@@ -177,9 +179,9 @@ proc capacitor {name side x y} {
     paint_box metal6 [expr {$x + 0.8}] [expr {$y + 1.1}] [expr {$right - 0.8}] [expr {$top - 1.1}]
     return $right
 }
-set cc_right [capacitor CC 116 0 $cap_bottom]
+set cc_right [capacitor CC 92.8 0 $cap_bottom]
 set cr_left [expr {$cc_right + 8.0}]
-set cr_right [capacitor CR 81.6 $cr_left $cap_bottom]
+set cr_right [capacitor CR 73 $cr_left $cap_bottom]
 
 # NULLING RESISTOR
 set rz_x [expr {$cc_right + 3.5}]
@@ -221,7 +223,7 @@ proc strap {net x top} {
     reach $net [expr {$x - 1.5}]
     reach $net [expr {$x + 1.5}]
 }
-set vout_x 100.0
+set vout_x [expr {$cc_right - 18.0}]
 paint_box metal5 [expr {$vout_x - 1.5}] [expr {$cap_bottom - 3.0}] [expr {$vout_x + 1.5}] [expr {$cap_bottom + 0.3}]
 strap vout $vout_x [expr {$cap_bottom - 0.5}]
 paint_box via4 [expr {$vout_x - 1.4}] [expr {$cap_bottom - 2.8}] [expr {$vout_x + 1.4}] [expr {$cap_bottom - 0.7}]

@@ -22,7 +22,7 @@ cap_cmim capacitors.
 | bh_cstore | xschem, Magic | storage cap_cmim, 29.4 pF, drawn |
 | bh_vref | xschem | self-biased beta multiplier with start-up, ramp compensation, current-mode output and 4-bit trim (1.24% steps), vref 0.90 V, nbias |
 | bh_ota | xschem, Magic | five-transistor NMOS-input error amplifier, 1 uA tail from nbias, drawn with pair and mirror common-centroid |
-| bh_pass | xschem, Magic | PMOS pass device (320 um), 20 pF Miller cap with rhigh nulling resistor, 10 pF ramp cap, bleed, gate pull-up and pull-down start-up paths, drawn |
+| bh_pass | xschem, Magic | PMOS pass device (320 um), 12.8 pF Miller cap with rhigh nulling resistor, 8 pF ramp cap, bleed, gate pull-up (with a diode-loaded threshold node) and pull-down start-up paths, drawn |
 | bh_div | xschem, Magic | rhigh divider at 2 uA, PMOS range switch above the reset tap, drawn |
 | bh_cout | xschem | output cap_cmim, 29.4 pF |
 | bh_por | xschem | reset comparator, headroom detector, vrect slope detector, RC delay and Schmitt output |
@@ -176,7 +176,7 @@ The figures below are from the same CI run, over the three corners, on the extra
 | bh_cstore | 20,535 um2 | storage_capacitance, at least 26 pF | 26.6 to 32.4 pF |
 | bh_div | 2,747 um2 | divider_ratio, at most 0.5% | 0.02 to 0.13% |
 | bh_ota | 1,026 um2 | amplifier_gain, at least 30 dB | 36.4 to 38.1 dB |
-| bh_pass | 31,845 um2 | pass_dropout, at most 80 mV | 1.15 to 2.29 mV |
+| bh_pass | 28,725 um2 | pass_dropout, at most 80 mV | 1.15 to 2.29 mV |
 | bh_rect | 1,619 um2 | rectifier_drop, at least 1.23 V | not judged (signoff/pending) |
 
 ## Using it

@@ -1,7 +1,7 @@
 # Pass device layout
 
 bh_pass is drawn by layout/bh_pass.tcl with the kit's Magic generators, at the schematic's sizes. It
-covers 31,845 um2 (212 x 150 um), of which the two capacitor arrays take about 21,400 um2.
+covers 28,725 um2 (225 x 128 um), of which the two capacitor arrays take about 13,900 um2.
 
 ## Placement
 
@@ -31,8 +31,8 @@ Metal5 island under Cr carry vout and vrect down to their tracks on metal4.
 
 ## Results
 
-`signoff run signoff/bh_pass.toml -j 2` ends SIGNOFF PASS, with no DRC violation and an LVS match of 32
-devices and 7 ports. The extracted cell carries 724 fF of wiring capacitance.
+`signoff run signoff/bh_pass.toml -j 2` ends SIGNOFF PASS, with no DRC violation and an LVS match of 34
+devices and 7 ports. The extracted cell carries 695 fF of wiring capacitance.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -107,18 +107,58 @@ tt (carrier lost and back, no load, 1.2 V range):
 Every change that releases up2 faster ends the pull-up's action early in the start-up as well, and the
 start-up overshoot, already over its 5% at fast_hot, grows by 4 to 9 points. A smaller MVU also takes
 bleed current off vout. The last sizing passed step_ringing at every corner of the whole circuit (0 to
-1 crossings) but failed reset_carrier_return at 12.1%, so none is kept. The cell stays at the
-schematic's sizes and step_ringing stays open with the drawn cell. The step bench figures are from
-`signoff sim signoff/binharv.toml step --samples 0` and the start-up figures from the decks of
-`signoff sim signoff/binharv.toml startup --samples 0`, each rerun by ngspice on an edited copy of the
-extracted netlist.
+1 crossings) but failed reset_carrier_return at 12.1%, so none of these is kept. The step bench
+figures are from `signoff sim signoff/binharv.toml step --samples 0` and the start-up figures from the
+decks of `signoff sim signoff/binharv.toml startup --samples 0`, each rerun by ngspice on an edited
+copy of the extracted netlist.
 
-## Limit cycle at fast_hot
+## Diode load on up2
 
-The same relaxation does not stop by itself at fast_hot with 40 uA in the 1.2 V range. From a stiff
-supply the quiescent bench sees 735 mV peak to peak over the last 5 us (regulation_still, in the CI run
-of commit 11ef8f0), where the schematic gave 0.01 mV. Every other corner, load and range stays below
-3.3 mV. It has the cause above and stays open with step_ringing.
+Written out, the ringing is not a train of full fires. After the step down, vout sits about 3% high
+while the amplifier slews the gate, and up2 hovers between 0.44 and 0.74 V, around the threshold of MU4
+and MU8. There the pull-up is a second, fast regulation loop (fb, MFU, the MU1 mirror, up2, MU4 and MU7
+to the gate, MU8 on vout), whose gain is set by the high impedance of up2 against MU3, and the wiring
+on up2 leaves it without margin. Shutting the pull-up off once reset is released does not help, because
+the step itself trips the reset block's slope detector (vrect rises by about 0.3 V/us) and turns the
+pull-up back on (8 crossings).
+
+A diode-connected NMOS on up2 (MU10) turns the threshold node into the input of a current mirror, so the
+pull-up acts in proportion to the excess of MU2 over MU3 near its threshold. In series with it, one
+nbias unit (MU11) limits the diode's current, so a large excess (fb far above vref, as in the start-up
+while vref is still low) still drives up2 to the rail as before. Both were tried on the extracted
+netlist, as above, and then drawn. For the drawn cells the table gives the worst figure of the whole
+bench (all corners and ranges) rather than the one deck:
+
+| change | crossings | overshoot, fast_hot | carrier return |
+|---|---|---|---|
+| none, drawn | 14 | 10.5% | 2.9% |
+| diode 1u/0.5u on up2 | 0 | 14.8% | 32.1% |
+| diode 1u/2u | 0 | 11.4% | 19.3% |
+| diode 1u/8u | 0 | 11.1% | 8.3% |
+| diode 1u/6u, no limit, drawn | 0 to 1 at every corner | 11.0% | 9.7% (row) |
+| diode 1u/6u with a one-unit limit, drawn | 0 to 2 | 11.2% | 6.6% (row) |
+| diode 1u/4u with a one-unit limit, drawn (kept) | 0 at every corner | 11.3% | 6.8% (row) |
+
+Without the limit the pull-up is weaker in the start-up and in the return of the carrier, and
+reset_carrier_return came within 0.4 points of its limit. The kept sizing adds two small devices and one
+track, and takes no quiescent current, since up2 sits at about 40 mV at balance. Its figures, with the smaller capacitors
+of the next section, are from `signoff sim signoff/binharv.toml BENCH --samples 0 -j 4` on the drawn
+cell:
+
+Before is the CI run of commit 11ef8f0.
+
+| row | limit | before | with MU10 and MU11 |
+|---|---|---|---|
+| step_ringing | at most 1 | 2 to 18 | 0 at every corner and range |
+| step_settle | at most 20 us | 14.75 us | 11.13 us |
+| regulation_still | at most 5 mV | 735 mV (fast_hot, 40 uA, 1.2 V range) | 0.86 mV |
+| phase_margin | at least 50 deg | 68.7 deg | 63.6 deg |
+| startup_overshoot | at most 5% | 10.5% | 11.3% (open) |
+| reset_carrier_return | at most 10% | 6.6% | 6.8% |
+| reference_startup | at most 5 us | 4.25 us | 4.61 us |
+
+The limit cycle that the quiescent bench saw at fast_hot with 40 uA in the 1.2 V range had the same
+cause and is gone.
 
 ## Faults found on the way
 
@@ -128,11 +168,11 @@ Each was found by `signoff run signoff/bh_pass.toml -j 2 --only drc,lvs`.
   only. The generator then leaves the poly's lower end too near the guard ring, and the deck reported
   39 PFET gates under pSD.i and pSD.i1 and 40 NFET gates under pSD.j and pSD.j1. Both ends are now
   contacted, as in the generator's default, and only the top one is wired.
-- **Capacitors above the largest MIM.** One MIM may not exceed 5625 um2 (MIM.g), and Cc is
-  13,456 um2 and Cr 6,659 um2. Each is now a 2 x 2 array of plates of half the side (58 um and
-  40.8 um), with Metal5 and TopMetal1 filled across it as in bh_cstore. LVS merges the four plates
-  by area (13,456 um2 for Cc), so the schematic keeps its one device. The array doubles the plate
-  perimeter, which adds about 0.4% to Cc.
+- **Capacitors above the largest MIM.** One MIM may not exceed 5625 um2 (MIM.g), and Cc was
+  13,456 um2 and Cr 6,659 um2 when the cell was first drawn. Each is a 2 x 2 array of plates of half
+  the side (now 46.4 um and 36.5 um, for 8,612 and 5,329 um2), with Metal5 and TopMetal1 filled across
+  it as in bh_cstore. LVS merges the four plates by area, so the schematic keeps its one device. The
+  array doubles the plate perimeter, which adds about 0.4% to Cc.
 - **Short gate pads under the metal1 minimum area.** With both ends contacted, the lower pad of a
   0.5 um gate is 0.074 um2 against the 0.09 um2 of M1.d (38 pads). The script draws each such pad
   0.7 um long, which keeps neighbouring fingers of MP apart.

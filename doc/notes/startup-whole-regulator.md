@@ -42,6 +42,9 @@ ngspice (slow_cold, 2 us ramp, 1.0 V range, 40 uA):
 | 16 pF | 5 pF | 4.84 us | 0.02% | 1.6% |
 | 12.8 pF | 8 pF | 4.745 us | 0.01% | 1.6% |
 
-The last two meet the row at this point. Neither was run through the loop bench (Cc near 20 pF holds
-the margin at no load, R4), the start-up at fast_hot (Cr keeps the Miller plate on vrect during the
-ramp) or the load steps, so neither is taken into the cell yet.
+The last two meet the row at this point. We took 12.8 pF with 8 pF into the cell, together with the
+diode load on up2 (doc/notes/layout-pass-device.md), after running the whole circuit on the drawn cell
+with `signoff sim signoff/binharv.toml BENCH --samples 0 -j 4`. startup_settle is then met at every
+corner, with 4.705 us at slow_cold in the 1.0 V range, and phase_margin keeps at least 63.6 deg (fast_hot,
+no load, 1.2 V range) against the 68.7 deg of the CI run of commit 11ef8f0. Every other start-up row is
+met except startup_overshoot, which is 11.3% at fast_hot.
