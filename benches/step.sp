@@ -34,9 +34,9 @@ set num_threads=1
 * from zero. It is set long enough to pass the start-up overshoot, as in the loop bench.
 optran 1 1 1 10n 100u 0
 
-save v(vout) v(vrect) v(xreg.fb) v(xreg.vref)
+save v(vout) v(vrect) v(xreg.fb) v(xreg.vref) v(rst_n)
 tran 5n $&p_tstop 0 5n
-linearize v(vout) v(vrect) v(xreg.fb) v(xreg.vref)
+linearize v(vout) v(vrect) v(xreg.fb) v(xreg.vref) v(rst_n)
 
 let step = time[1] - time[0]
 let last = length(time) - 1
@@ -104,14 +104,18 @@ while edges < 2
     quit 1
   end
   let settle_us = settled_from*step*1e6
+  let asserted = v(rst_n)[first,stop] lt 0.5*v(vout)[first,stop]
+  let reset_us = mean(asserted)*length(asserted)*step*1e6
   if edges < 0.5
     let up_crossings = crossings
     let up_settle_us = settle_us
     let up_final_v = final
+    let up_reset_us = reset_us
   else
     let down_crossings = crossings
     let down_settle_us = settle_us
     let down_final_v = final
+    let down_reset_us = reset_us
   end
   let crossings_max = max(crossings_max, crossings)
   let settle_max = max(settle_max, settle_us)
@@ -128,5 +132,7 @@ echo "down_settle_us = $&down_settle_us"
 echo "down_final_v = $&down_final_v"
 echo "step_crossings = $&step_crossings"
 echo "step_settle_us = $&step_settle_us"
+echo "up_reset_us = $&up_reset_us"
+echo "down_reset_us = $&down_reset_us"
 .endc
 .end

@@ -409,32 +409,6 @@ C=2f
 spiceprefix=X}
 C {lab_pin.sym} 1200 1520 0 0 {name=l111 lab=rise}
 C {lab_pin.sym} 1200 1580 0 0 {name=l112 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1300 0 0 {name=M39
-l=1u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 1330 0 0 {name=l113 lab=quiet}
-C {lab_pin.sym} 1480 1300 0 0 {name=l114 lab=rise}
-C {lab_pin.sym} 1520 1270 0 0 {name=l115 lab=vrect}
-C {lab_pin.sym} 1520 1300 0 0 {name=l116 lab=vrect}
-T {small inverter, rise rests at gnd} 1540 1240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1550 0 0 {name=M40
-l=1u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 1520 0 0 {name=l117 lab=quiet}
-C {lab_pin.sym} 1480 1550 0 0 {name=l118 lab=rise}
-C {lab_pin.sym} 1520 1580 0 0 {name=l119 lab=gnd}
-C {lab_pin.sym} 1520 1550 0 0 {name=l120 lab=gnd}
-T {same as M39} 1540 1490 0 0 0.25 0.25 {}
 T {CLEAR, VRECT DOMAIN} 0 1760 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=M20
 l=0.5u
@@ -475,19 +449,6 @@ C {lab_pin.sym} 580 1900 0 0 {name=l130 lab=still}
 C {lab_pin.sym} 620 1870 0 0 {name=l131 lab=vrect}
 C {lab_pin.sym} 620 1900 0 0 {name=l132 lab=vrect}
 T {shortest, trips early on still} 640 1840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1900 0 0 {name=M43
-l=0.5u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 1930 0 0 {name=l133 lab=clear}
-C {lab_pin.sym} 880 1900 0 0 {name=l134 lab=quiet}
-C {lab_pin.sym} 920 1870 0 0 {name=l135 lab=vrect}
-C {lab_pin.sym} 920 1900 0 0 {name=l136 lab=vrect}
-T {same as M20} 940 1840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2150 0 0 {name=M21
 l=0.5u
 w=0.5u
@@ -524,22 +485,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 2320 0 0 {name=l145 lab=stage2}
 C {lab_pin.sym} -20 2350 0 0 {name=l146 lab=still}
-C {lab_pin.sym} 20 2380 0 0 {name=l147 lab=stage3}
+C {lab_pin.sym} 20 2380 0 0 {name=l147 lab=gnd}
 C {lab_pin.sym} 20 2350 0 0 {name=l148 lab=gnd}
 T {same as M21} 40 2290 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2450 0 0 {name=M46
-l=0.5u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2420 0 0 {name=l149 lab=stage3}
-C {lab_pin.sym} -20 2450 0 0 {name=l150 lab=quiet}
-C {lab_pin.sym} 20 2480 0 0 {name=l151 lab=gnd}
-C {lab_pin.sym} 20 2450 0 0 {name=l152 lab=gnd}
-T {same as M21} 40 2390 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 300 2150 0 0 {name=C4
 model=cparasitic
 C=2f
@@ -738,3 +686,29 @@ C=3f
 spiceprefix=X}
 C {lab_pin.sym} 3150 420 0 0 {name=l207 lab=rst_n}
 C {lab_pin.sym} 3150 480 0 0 {name=l208 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 450 0 0 {name=M46
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 420 0 0 {name=l201 lab=delay}
+C {lab_pin.sym} 3380 450 0 0 {name=l202 lab=rise}
+C {lab_pin.sym} 3420 480 0 0 {name=l203 lab=restart}
+C {lab_pin.sym} 3420 450 0 0 {name=l204 lab=gnd}
+T {a rising vrect restarts the delay, but never asserts reset once released} 3440 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 700 0 0 {name=M47
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 670 0 0 {name=l205 lab=restart}
+C {lab_pin.sym} 3380 700 0 0 {name=l206 lab=hold}
+C {lab_pin.sym} 3420 730 0 0 {name=l207 lab=gnd}
+C {lab_pin.sym} 3420 700 0 0 {name=l208 lab=gnd}
+T {only while the delay still counts} 3440 640 0 0 0.25 0.25 {}

@@ -200,10 +200,10 @@ bh_cstore, bh_div and bh_ota.
      - Reference bench, 20 samples: sigma 2.3%; untrimmed_error_mismatch 0.1 to 3.9% and every
        mismatch sample trimmed into its window (run by CI).
    * - T10
-     - A load step between 20 and 40 uA, in the step bench with its 34 kOhm source, asserts reset: for
-       up to 24 us on the step up (vout 13% low at slow_cold) and 0.7 to 4.6 us on the step down,
-       where vout stays within about 10%.
+     - A load step between 20 and 40 uA, in the step bench with its 34 kOhm source, asserts reset: 0.7
+       to 4.6 us after the step down, where vout stays within about 10%, through the rising-slope
+       output of the reset block.
      - Spurious reset in use
-     - None yet. The slope detector cannot tell a load step from the start of a carrier loss
-       (doc/notes/reset-load-step.md).
-     - Open in signoff/pending; figures from the step bench's decks rerun with rst_n written out.
+     - The rising slope only restarts a delay that still counts, through two NMOS devices gated by rise
+       and hold, and no longer drives clear (doc/notes/reset-load-step.md).
+     - step_no_reset, 0 us at every corner in both ranges (run by CI).

@@ -13,7 +13,7 @@ The reset block now watches the slope of vrect. A PMOS diode (M33) carries a qua
 | still | M35, 16 units (8 Ib) | M36, one nbias unit (4 Ib) | the diode current falls below Ib/2, vrect falling faster than about 0.03 V/us at tt |
 | rise | M37, one unit (Ib/2) | M38, two quarter units (2 Ib) | the diode current rises above 4 Ib, vrect rising faster than about 0.17 V/us at tt |
 
-Either one raises clear, which pulls rst_n low through M31 and empties the delay capacitor through M22. A fall of vrect faster than the threshold therefore asserts reset at once, and reset is released again only after the slope has passed and the full delay has run. The slow fade of the startup bench (6 mV/us at most) stays well below the falling threshold. The carrier ripple does not trip it either: in the RF run of the function bench at tt (4.2 Vpp, 40 uA, schematic), repeated with ngspice on a copy of its deck that also saves rst_n and clear, rst_n stays above 1.189 V over all 300 cycles and clear below 1 mV.
+still raises clear, which pulls rst_n low through M31 and empties the delay capacitor through M22. A fall of vrect faster than the threshold therefore asserts reset at once, and reset is released again only after the slope has passed and the full delay has run. rise only empties the delay capacitor, through M46 and M47, and only while hold is high, so a rising vrect restarts the delay but never asserts a released reset (doc/notes/reset-load-step.md). The slow fade of the startup bench (6 mV/us at most) stays well below the falling threshold. The carrier ripple does not trip it either: in the RF run of the function bench at tt (4.2 Vpp, 40 uA, schematic), repeated with ngspice on a copy of its deck that also saves rst_n and clear, rst_n stays above 1.189 V over all 300 cycles and clear below 1 mV.
 
 The speed is set by the still node, which must fall by about |Vtp| below vrect before M42 pulls clear up. M35 sits in triode while vrect is steady, so its channel capacitance loads that node, and we made its units short (0.5/0.5 um) to keep it small. The sink is a full nbias unit for the same reason, which brings the reset block's share of the quiescent current from 0.48 uA to 0.61 uA at tt.
 
