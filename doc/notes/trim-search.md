@@ -21,10 +21,13 @@ millivolts, since code 8 of that sample sits 6.1% low.
 
 ## Operating points of the table
 
-Every code needs dynamic gmin stepping before Newton converges. The bench refuses a code whose fb
-differs from vref by more than 25 mV, so a point reached out of regulation cannot enter the table. Our
-first bound of 5 mV stopped sample 2 at tt, whose input pair alone puts fb 7.4 mV below vref at every
-code while the loop regulates.
+The table is one DC sweep. The trim levels follow a swept code that rises from 0 to 15, falls back to
+0 and rises again, moving linearly between neighbouring codes, so every point starts from the one
+before. Only the first point needs Newton from the nodeset, with dynamic gmin stepping. The table is
+read on the second rise, and the bench refuses a code whose fb differs from vref by more than 25 mV,
+whose step from the code below is outside a quarter to two and a half nominal steps, or whose points
+on the fall and on the rise differ by more than 1 mV. Our first bound of 5 mV on fb stopped sample 2 at
+tt, whose input pair alone puts fb 7.4 mV below vref at every code while the loop regulates.
 
 ## Repeated RF runs
 
@@ -44,14 +47,18 @@ operating point of the whole front end with vrect near 1.0 V at slow_cold.
 
 ## A sample without a table
 
-In one CI run (`bash .ci/run` of the drawn pass device) mismatch sample 10 at tt lost every regulation
-row, because its trim table stopped at code 7: Newton failed there and ngspice's fallback, a 10 us
-power-up, ended with fb 133 mV above vref. The table now starts Newton from a nodeset at the regulated
-point and gives the fallback 100 us, and a code that is out of regulation, or whose step from the code
-below is outside a quarter to two and a half nominal steps, is taken again by the power-up alone. With
-that, codes 0 to 14 of the sample run (1.0555 to 1.2596 V, steps of 14.7 mV), but code 15 still has no
-point. Newton lands on 1.519 V with fb at vref, so the reference sits on a high branch near 1.13 V, and
-the power-up from the 1.7 V supply is still rising at 0.943 V after 100 us and at 1.186 V after 400 us
-(a copy of that run's deck started at code 14). The other samples reach their code 15 within 15 mV of
-code 14. The sample stays open in signoff/pending until we know whether the reference at its top code
-starts that slowly in the circuit itself.
+In two CI runs mismatch sample 10 at tt lost every regulation row, because its trim table was
+incomplete. The table then ran an operating point per code, and a code where Newton failed fell back
+to ngspice's transient operating point, a power-up from the table's stiff 1.7 V supply. In the run of
+the drawn pass device it stopped at code 7 (a 10 us power-up that ended with fb 133 mV above vref), and
+in the run of commit 11ef8f0 at code 15 (1.519 V after 100 us, and 0.943 V after a second power-up).
+
+Both ends are time points of a limit cycle. After a fast rise of a stiff supply the pass device's
+pull-up in this sample keeps relaxing, with vout between 0.94 and 1.58 V and a period of 0.46 us, at
+codes 8, 14 and 15 alike. Code 15 has a stable regulated point at 1.27424 V, 14.66 mV above code 14,
+and the reference has one operating point there (doc/notes/reference-top-code.md). The table therefore
+has no transient fallback and reaches every code by the continuation above. Sample 10 now gives all 16
+codes, codes 0 to 14 as before, and the tables of samples 2 and 7, tt, slow_cold and fast_hot agree with
+that CI run's within 10 uV (copies of each run's trim table deck with the new include). In
+`signoff sim signoff/binharv.toml regulation --corner tt --samples 10 -j 2` every mismatch row is
+met over all ten samples, and sample 10 trims to code 10.
