@@ -91,4 +91,11 @@ drift_10_mismatch 0.068 to 0.353 mV, ripple_mismatch 0.179 to 0.202 mV and effic
 to 21.94%. Sample 10 trims to code 10 and gives 1.1955 V at 4.2 Vpp, 1.2012 V at 4.6 Vpp and 0.997 V
 in the 1.0 V range.
 
-The fault in the pass device stays open with step_ringing.
+## With the diode load on up2
+
+The pull-up's threshold node now carries a current-limited diode load (doc/notes/layout-pass-device.md),
+which stops the same relaxation after a load step. We reran the 2 us power-up from the stiff 1.7 V
+supply on a copy of this sample's deck with the new netlists of bh_pass and bh_por, keeping its header.
+vout settles at 1.2758, 1.2611 and 1.1736 V at codes 15, 14 and 8, and moves by less than 0.1 mV over
+the last 20 us of 100 us. Note that the mismatch draw of bh_pass, bh_div and bh_por is not exactly that
+of the CI run, since ngspice draws in the order of the devices and bh_pass has two more.
