@@ -48,3 +48,17 @@ with `signoff sim signoff/binharv.toml BENCH --samples 0 -j 4`. startup_settle i
 corner, with 4.705 us at slow_cold in the 1.0 V range, and phase_margin keeps at least 63.6 deg (fast_hot,
 no load, 1.2 V range) against the 68.7 deg of the CI run of commit 11ef8f0. Every other start-up row is
 met except startup_overshoot, which is 11.3% at fast_hot.
+
+## Overshoot at fast_hot with the drawn cell
+
+With the diode load on up2 and the smaller capacitors, the overshoot at fast_hot in the 1.0 V range
+with 40 uA is 11.3%. Written out (the startup deck of `signoff sim signoff/binharv.toml startup
+--samples 0 -j 4`, rerun by ngspice), vout peaks at 1.098 V 2.1 us after the start of the ramp, while
+vrect still rises at about 0.7 V/us, vref is 2.8% above its final value and fb is 75 mV above vref.
+The pull-up acts from 1.7 us, but the gate trails vrect by about 0.5 V, so the wide pass device keeps
+charging the output. The pull-down path's node dn2 is still at 0.2 to 0.5 V over that time, left
+from the moment vref rose faster than fb.
+
+We tried one more change on a copy of that deck: an NMOS from dn2 to gnd, gated by up2, so that the
+pull-up empties the pull-down's node. It made the overshoot 11.6% (1u/0.5u), 11.7% (2u/0.5u) and
+11.5% (0.5u/1u), so it is not kept, and startup_overshoot stays open.
