@@ -34,8 +34,10 @@ cload vout 0 10p
 
 * Newton from zero fails on the reset block's Schmitt inverter in some mismatch samples, and the
 * transient fallback then stops. A start at the regulated point lets Newton converge.
-.nodeset v(vrect)={vdd} v(vout)={range12 > 0.5 ? 1.2 : 1.0} v(gate)={vdd - 0.62} v(fb)=0.9 v(fbamp)=0.9
+.nodeset v(vrect)={vdd} v(vout)={range12 > 0.5 ? 1.2 : 1.0} v(fb)=0.9 v(fbamp)=0.9
 + v(vref)=0.9 v(rst_n)={range12 > 0.5 ? 1.2 : 1.0}
+.csparam p_vdd={vdd}
+.csparam p_rsrc={rsrc}
 
 .control
 set num_threads=1
@@ -44,12 +46,25 @@ set num_threads=1
 * Newton fails in the 1.0 V range at no load, on the reset block's Schmitt inverter that runs from vout,
 * and ngspice then takes the end of a power-up transient from zero instead. Its default of 10 us ends
 * inside the start-up overshoot, and its 100 ns first step fails in some mismatch samples.
-* The source is corrected until vrect is within 2 mV of vdd, six operating points at most, because a
-* point reached by that transient can draw a different current from the one before.
+* Newton is given 1000 iterations in place of 100, with which it reaches the regulated point directly
+* where it used to fall back on that transient at every operating point.
+* The first point is taken with the source stiff at vdd, where the nodeset holds, and its current sets
+* the source for the real one. The source is then corrected until vrect is within 2 mV of vdd, six
+* operating points at most, because a point reached by that transient can draw a different current
+* from the one before.
 optran 1 1 1 10n 100u 0
+option itl1=1000
+let supply_current = 0
+let source_v = 0
+alter rsrc = 1
+alter vsup dc = $&p_vdd
+op
+let const.supply_current = -i(vsup)
+let const.source_v = p_vdd + p_rsrc*const.supply_current
+alter rsrc = $&p_rsrc
+alter vsup dc = $&const.source_v
 let corrections = 0
 let vrect_error = 1
-let source_v = 0
 while corrections < 6
   op
   let const.vrect_error = v(nvdd) - v(vrect)
