@@ -33,7 +33,9 @@ iload vout 0 {iload}
 cload vout 0 10p
 
 * Newton from zero fails on the reset block's Schmitt inverter in some mismatch samples, and the
-* transient fallback then stops. A start at the regulated point lets Newton converge.
+* transient fallback then stops. A start at the regulated point lets Newton converge. The gate is left
+* free because its drop from vrect runs from 0.38 to 0.74 V over the corners and loads, and a nodeset
+* 0.12 V away from it stopped Newton at slow_cold, 40 uA, in the 1.0 V range.
 .nodeset v(vrect)={vdd} v(vout)={range12 > 0.5 ? 1.2 : 1.0} v(fb)=0.9 v(fbamp)=0.9
 + v(vref)=0.9 v(rst_n)={range12 > 0.5 ? 1.2 : 1.0}
 .csparam p_vdd={vdd}
