@@ -5,10 +5,11 @@
 * at any corner was 1.03 us.
 .param tau_store=1.1u
 
-* Starting drive and vrect, fitted to points that converged at tt. The runs refine both. The includer
-* sets start_offset, which moves the first start by a few millivolts when a run is repeated.
-.param emf={1.06 + 0.339*(vin_pp - 4.2) - 0.035*(vin_pp - 4.2)*(vin_pp - 4.2)}
-.param vstart={1.248 + 0.4085*(vin_pp - 4.2) + 0.1225*(vin_pp - 4.2)*(vin_pp - 4.2) + start_offset}
+* Starting drive and vrect at 27 C, fitted to the settled runs of the regulation points at tt. The
+* control block adds the corner's temperature. The runs refine both. The includer sets start_offset,
+* which moves the first start by a few millivolts when a run is repeated.
+.param emf={1.07326 + 0.400187*(vin_pp - 4.2) - 0.004155*(vin_pp - 4.2)*(vin_pp - 4.2)}
+.param vstart={1.2562 + 0.399032*(vin_pp - 4.2) + 0.0721083*(vin_pp - 4.2)*(vin_pp - 4.2) + start_offset}
 .csparam p_fcar={fcar}
 .csparam p_vin_pp={vin_pp}
 .csparam p_range12={range12}
@@ -43,6 +44,10 @@ bhold vrect 0 i={(v(vrect) - vstart)*exp(-time/20p)}
 .nodeset v(vout)={range12 > 0.5 ? 1.2 : 1.0} v(rst_n)={range12 > 0.5 ? 1.2 : 1.0} v(xdut.xreg.gate)={vstart - 0.62}
 + v(xdut.xreg.fb)=0.9 v(xdut.xreg.vref)=0.9
 
+* Newton is given 1000 iterations in place of 100, so that it reaches the point directly and seldom
+* falls back on the transient. It is an option of the netlist because every reset drops one set here.
+.option itl1=1000
+
 .control
 set num_threads=1
 
@@ -74,8 +79,13 @@ let fcs_well = 0.52025 + 1.0575e-4*(celsius - 27) + 3.17e-7*(celsius - 27)*(cels
 
 * STATE OF THE CORRECTION
 * Every vector of the loop is made here, in the constant plot, so that each run's plot updates it.
-let emf = p_emf
-let vstart = p_vstart
+* The start moves with the corner as the settled runs of the regulation points at slow_cold and
+* fast_hot did, quadratic in temperature about 27 C and in vin_pp about 4.2 Vpp, so that each nominal
+* corner starts where its last run started.
+let swing = p_vin_pp - 4.2
+let warm = celsius - 27
+let emf = p_emf + warm*(7.0631e-4 + 5.95419e-5*swing + 8.33059e-5*swing*swing) + warm*warm*(1.46969e-6 - 1.47119e-6*swing - 4.76518e-6*swing*swing)
+let vstart = p_vstart + warm*(7.40163e-4 - 1.46947e-5*swing + 1.96205e-4*swing*swing) + warm*warm*(-2.19663e-6 + 1.76446e-6*swing + 8.52461e-8*swing*swing)
 let tau = p_tau
 let pp_per_volt = 1.5
 let volt_per_pp = 0.4
