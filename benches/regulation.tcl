@@ -252,7 +252,6 @@ proc trim::search {} {
 # RF POINT
 # ngspice can lose the operating point at one start of vrect and find it at another, so a run that
 # fails is repeated in a fresh process from a start 20 mV and then 40 mV lower, three times at most.
-# The starting fit comes from tt, and the slow corner settles below it.
 proc trim::rf_point {code} {
     global env
     variable folder
