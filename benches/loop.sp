@@ -58,6 +58,8 @@ optran 1 1 1 10n 100u 0
 option itl1=1000
 let supply_current = 0
 let source_v = 0
+let corrections = 0
+let vrect_error = 1
 alter rsrc = 1
 alter vsup dc = $&p_vdd
 op
@@ -65,8 +67,6 @@ let const.supply_current = -i(vsup)
 let const.source_v = p_vdd + p_rsrc*const.supply_current
 alter rsrc = $&p_rsrc
 alter vsup dc = $&const.source_v
-let corrections = 0
-let vrect_error = 1
 while corrections < 6
   op
   let const.vrect_error = v(nvdd) - v(vrect)
