@@ -12,3 +12,7 @@ by secant. Starting values fitted to the converged tt points cut a tt point to o
 
 The same bench first printed its per-run average under the figure's own name, so the sign-off took the
 worst of all runs, including the first and unsettled one. Only the final figures now carry row names.
+
+The fit now covers the three corners, in vin_pp and in the corner's temperature, from the last runs
+of the CI run's regulation points, so the nominal points settle in one or two runs (note on the run
+time of the whole-circuit benches, section Changes).
