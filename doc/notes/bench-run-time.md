@@ -54,7 +54,11 @@ are:
 
 The twelve nominal decks of the CI run, run again by plain ngspice one at a time, took 618 s of CPU
 with the old control block and 65 s with the new one (6.6 to 109 s each before, 2.1 to 16.7 s
-after).
+after). All 52 decks of the CI run took 851 s with the new one, against about 2,640 s there, and
+reached 18 of their 208 operating points by the transient where the CI run reached 99. The rest are
+in samples 4, 5 and 6 at tt, where Newton and gmin stepping fail on the 34 kOhm source. Over the 52,
+pm_deg moved by at most 0.15 degrees (sample 9, no load, 1.2 V range), vout_v by at most 0.03 mV and
+balance_mv by at most 0.023 mV.
 
 Sample 1 at slow_cold in the 1.2 V range, at both loads, fails the bench's own gate on the loop gain
 (29.5 and 13.0 dB at 1 Hz) with vout at 1.292 V, 8 mV below its vrect of 1.3 V. The old deck gives
