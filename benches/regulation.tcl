@@ -1,5 +1,6 @@
 # Regulation after trim: the trim table on transistors at 27 C, the search on the model, then the RF
-# steady-state point at the code found, all at the corner and sample that signoff sets.
+# steady-state point at the code found, all at the corner and sample that signoff sets. With the
+# argument untrimmed it runs the RF point alone at code 8, for the function bench.
 
 set root [pwd]
 source [file join $root meas regulation.tcl]
@@ -283,11 +284,17 @@ if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_HEADER)]
 }
 set trim::folder $env(SIGNOFF_DIR)
 
-set table [trim::table]
-set search [trim::search]
-set code [dict get $search trim_code]
-puts "trim_code = $code"
-puts "trim_vout_v = [dict get $search trim_vout_v]"
+# The function bench runs the same RF point at mid-scale, untrimmed.
+set untrimmed [expr {[lindex $argv 0] eq "untrimmed"}]
+if {$untrimmed} {
+    set code 8
+} else {
+    set table [trim::table]
+    set search [trim::search]
+    set code [dict get $search trim_code]
+    puts "trim_code = $code"
+    puts "trim_vout_v = [dict get $search trim_vout_v]"
+}
 
 set point [trim::rf_point $code]
 foreach name {vout_v vrect_v vrect_drift_mv vout_error_pct vin_pp_seen residual_mv rf_runs tau_us
@@ -298,7 +305,9 @@ foreach name {vout_v vrect_v vrect_drift_mv vout_error_pct vin_pp_seen residual_
     puts "$name = [dict get $point $name]"
 }
 
-if {[catch {regulation::report $trim::folder} text]} {
-    trim::fail $text
+if {!$untrimmed} {
+    if {[catch {regulation::report $trim::folder} text]} {
+        trim::fail $text
+    }
+    puts $text
 }
-puts $text

@@ -123,3 +123,15 @@ in Newton, in gmin stepping and in the transient at the fitted start of 1.42735 
 5000 iterations and with or without the gate nodeset. The deck's own retry 1 mV higher then settles
 in two runs, but the regulation bench voids every attempt whose log holds an ngspice error, so a
 second attempt 20 mV lower runs two more.
+
+## Function bench through the regulation command
+
+With the new start fit, the CI run of commit 39e7263 lost the function bench's nominal point at tt
+(4.2 Vpp, 40 uA, 1.2 V range). Its first run settled the pins within 1% but left 5.5 mV of residual,
+and the operating point of the second run stopped on the isolbox junction ("timestep too small" in the
+transient fallback). A plain deck has no second attempt, and any ngspice error voids it. The function
+bench is therefore now the regulation command with the argument `untrimmed`, which skips the trim
+table and the search and runs the same RF point at code 8, with the same three attempts from starts 20
+and 40 mV lower. `signoff sim signoff/binharv.toml function --samples 0 -j 3` then gives
+function_typical 1.19487 V at tt, function_corners 1.1767 to 1.2148 V and function_drift at most
+0.508 mV.
