@@ -44,41 +44,41 @@ cap_cmim capacitors.
 
 ## Results
 
-Every figure below comes from the CI run of commit 11ef8f0: `bash .ci/run` in a fresh clone, with an
+Every figure below comes from the CI run of commit 4db7557: `bash .ci/run` in a fresh clone, with an
 empty HOME and nothing else running on the 8-core machine. It ended SIGNOFF OPEN, with every failing
-row on the list in `signoff/pending`, and took 38 minutes 28 seconds of wall time and 17,608 s of CPU
-(user and system, measured by `/usr/bin/time -v`), over the 30 minutes aimed at. bh_cstore, bh_div,
-bh_ota and bh_pass are simulated from their extracted layouts, and bh_rect, bh_vref, bh_cout and bh_por
-from their schematics, so the rows that name the extracted core are judged with the rectifier on its
-schematic. Each corner column spans the row's conditions there, and the mismatch column spans the
-samples at tt. The table is printed by `python3 doc/results.py` from that run's report.json and
-values.csv, and a row with an error there shows no figures.
+row on the list in `signoff/pending`, and took 20 minutes 45 seconds of wall time and 9,176 s of CPU
+(user and system, measured by `/usr/bin/time -v`). bh_cstore, bh_div, bh_ota and bh_pass are
+simulated from their extracted layouts, and bh_rect, bh_vref, bh_cout and bh_por from their
+schematics, so the rows that name the extracted core are judged with the rectifier on its schematic.
+Each corner column spans the row's conditions there, and the mismatch column spans the samples at tt.
+The table is printed by `python3 doc/results.py` from that run's report.json and values.csv, and a row
+with an error there shows no figures.
 
 | row | limit | tt | slow_cold | fast_hot | mismatch at tt | status |
 |---|---|---|---|---|---|---|
-| function_typical | 1.08 to 1.32 V | 1.195 |  |  |  | pass |
-| function_corners | 1.08 to 1.32 V | 1.195 | 1.221 | 1.178 |  | pass |
-| function_drift | at most 10 mV | 0.513 | 0.508 | 0.215 |  | pass |
-| vout_12 | 1.152 to 1.248 V | 1.195 to 1.201 | 1.193 to 1.197 | 1.206 to 1.21 |  | pass |
-| vout_12_mismatch | 1.152 to 1.248 V |  |  |  |  | error |
-| vout_10 | 0.96 to 1.04 V | 0.9959 | 0.9875 | 1.003 |  | pass |
+| function_typical | 1.08 to 1.32 V | 1.198 |  |  |  | pass |
+| function_corners | 1.08 to 1.32 V | 1.198 | 1.215 | 1.177 |  | pass |
+| function_drift | at most 10 mV | 0.34 | 0.03 | 0.092 |  | pass |
+| vout_12 | 1.152 to 1.248 V | 1.198 to 1.201 | 1.193 to 1.197 | 1.205 to 1.21 |  | pass |
+| vout_12_mismatch | 1.152 to 1.248 V |  |  |  | 1.188 to 1.206 (20 runs) | pass |
+| vout_10 | 0.96 to 1.04 V | 0.9949 | 0.9875 | 1.002 |  | pass |
 | vout_10_mismatch | 0.96 to 1.04 V |  |  |  |  | error |
-| drift_12 | at most 10 mV | 0.034 to 0.513 | 0.072 to 0.076 | 0.056 to 0.256 |  | pass |
-| drift_12_mismatch | at most 10 mV |  |  |  |  | error |
-| drift_10 | at most 10 mV | 0.245 | 0.106 | 0.329 |  | pass |
+| drift_12 | at most 10 mV | 0.058 to 0.34 | 0.057 to 0.079 | 0.083 to 0.092 |  | pass |
+| drift_12_mismatch | at most 10 mV |  |  |  | 0.022 to 0.678 (20 runs) | pass |
+| drift_10 | at most 10 mV | 0.047 | 0.106 | 0.053 |  | pass |
 | drift_10_mismatch | at most 10 mV |  |  |  |  | error |
-| ripple | at most 10 mV | 0.201 | 0.1435 | 0.2266 |  | pass |
-| ripple_mismatch | at most 10 mV |  |  |  |  | error |
-| efficiency | at least 15 % | 21.59 | 24.71 | 18.55 |  | pass |
-| efficiency_mismatch | at least 15 % |  |  |  |  | error |
-| phase_margin | at least 50 deg | 71.39 to 87.96 | 75.18 to 92.11 | 68.73 to 83.78 |  | pass |
-| phase_margin_mismatch | at least 50 deg |  |  |  | 70.24 to 88.95 (40 runs) | pass |
-| reset_release | at most 10 % | 2.326 to 2.655 | 0.6217 to 1.761 | 1.238 to 1.244 |  | pass |
-| reset_release_mismatch | at most 10 % |  |  |  | 1.373 to 3.192 (20 runs) | pass |
-| reference_startup | at most 5 us | 3.015 to 3.065 | 3.96 to 4.25 | 2.53 to 2.59 |  | pass |
-| reference_startup_mismatch | at most 5 us |  |  |  | 2.99 to 3.14 (20 runs) | pass |
-| iq | at most 8 uA | 6.959 to 6.965 |  |  |  | pass |
-| iq_mismatch | at most 8 uA |  |  |  | 6.531 to 7.249 (20 runs) | pass |
+| ripple | at most 10 mV | 0.1554 | 0.1143 | 0.1862 |  | pass |
+| ripple_mismatch | at most 10 mV |  |  |  | 0.1388 to 0.171 (10 runs) | pass |
+| efficiency | at least 15 % | 21.53 | 24.7 | 18.6 |  | pass |
+| efficiency_mismatch | at least 15 % |  |  |  | 21.2 to 21.77 (10 runs) | pass |
+| phase_margin | at least 50 deg | 64.7 to 84.19 | 67.65 to 87.55 | 63.66 to 81.48 |  | pass |
+| phase_margin_mismatch | at least 50 deg |  |  |  | 63.72 to 85.14 (40 runs) | pass |
+| reset_release | at most 10 % | 1.926 to 2.39 | 0.4976 to 1.611 | 2.171 to 2.509 |  | pass |
+| reset_release_mismatch | at most 10 % |  |  |  | 1.251 to 3.697 (20 runs) | pass |
+| reference_startup | at most 5 us | 3.005 to 3.04 | 4.03 to 4.61 | 2.37 to 2.395 |  | pass |
+| reference_startup_mismatch | at most 5 us |  |  |  | 2.965 to 3.18 (20 runs) | pass |
+| iq | at most 8 uA | 6.958 to 6.965 |  |  |  | pass |
+| iq_mismatch | at most 8 uA |  |  |  | 6.514 to 7.324 (20 runs) | pass |
 | model_agreement | at most 15 mV |  |  |  |  | fail |
 | model_settle | at most 5 us |  |  |  |  | fail |
 | model_release | at most 5 us |  |  |  |  | fail |
@@ -86,40 +86,35 @@ values.csv, and a row with an error there shows no figures.
 | logic_reset | at most 0 |  |  |  |  | fail |
 | logic_slack | at least 0 ns |  |  |  |  | fail |
 | logic_routed | at most 0 |  |  |  |  | fail |
-| untrimmed_error | at most 5 % | 0.4221 | 1.766 | 1.846 |  | not run, stretch |
-| untrimmed_error_mismatch | at most 5 % |  |  |  |  | not run, stretch |
-| efficiency_typical | at least 22 % | 21.59 |  |  |  | not run, stretch |
-| startup_settle | at most 5 us | 3.055 to 3.41 | 5.06 to 5.335 | 2.435 to 2.465 |  | fail |
-| startup_overshoot | at most 5 % | 0.00402 to 0.008272 | 0.0101 to 0.03592 | 8.666 to 10.49 |  | fail |
-| reset_release_no_load | at most 10 % | 1.942 to 2.353 | 1.804 to 1.929 | 2.189 to 4.02 |  | pass |
-| reset_slow_ramp | at most 10 % | 2.069 to 2.438 | 0.04022 to 1.993 | 3.419 to 3.505 |  | pass |
-| reset_fade | at most 10 % | 6.075 to 7.896 | 4.409 to 6.396 | 4.145 to 8.445 |  | pass |
-| no_load_output | at most 10 % | 0.1161 to 0.1913 | 3.118 to 3.242 | 1.161 to 1.256 |  | pass |
-| loop_balance | at most 10 mV | 0.593 to 0.6002 | 0.1349 to 0.4264 | 0.8768 to 0.8801 |  | pass |
-| regulation_still | at most 5 mV | 0.02588 to 0.2781 | 0.3151 to 3.193 | 0.01929 to 734.9 |  | fail |
-| step_ringing | at most 1 | 8 to 14 | 10 to 18 | 2 to 4 |  | fail |
-| step_settle | at most 20 us | 10.73 to 11.41 | 13.81 to 14.75 | 9.145 to 9.87 |  | pass |
-| reset_carrier_loss | at most 10 % | 1.332 to 3.984 | 1.04 to 6.81 | 1.758 to 3.989 |  | pass |
-| reset_carrier_return | at most 10 % | 2.358 to 3.704 | 1.784 to 6.564 | 2.19 to 4.021 |  | pass |
-| reset_ramp_100us | at most 10 % | 3.65 to 3.986 | 0.05558 to 3.624 | 3.807 to 4.313 |  | pass |
-| reset_ramp_1ms | at most 10 % | 2.902 to 5.922 | 2.928 to 3.648 | 0.8451 to 6.327 |  | pass |
+| untrimmed_error | at most 5 % | 0.1949 | 1.235 | 1.944 |  | not run, stretch |
+| untrimmed_error_mismatch | at most 5 % |  |  |  | 0.2177 to 3.519 (10 runs) | not run, stretch |
+| efficiency_typical | at least 22 % | 21.53 |  |  |  | not run, stretch |
+| startup_settle | at most 5 us | 3.025 to 3.06 | 3.98 to 4.705 | 2.225 to 2.265 |  | pass |
+| startup_overshoot | at most 5 % | 0.000566 to 0.001239 | 0.006566 to 0.01104 | 10.97 to 11.29 |  | fail |
+| reset_release_no_load | at most 10 % | 0.4769 to 1.302 | 1.445 to 1.84 | 1.639 to 2.117 |  | pass |
+| reset_slow_ramp | at most 10 % | 2.371 to 2.856 | 0.03901 to 2.314 | 2.887 to 2.903 |  | pass |
+| reset_fade | at most 10 % | 5.955 to 7.985 | 4.589 to 6.932 | 3.827 to 8.42 |  | pass |
+| no_load_output | at most 10 % | 0.1168 to 0.1918 | 3.193 to 3.259 | 1.16 to 1.255 |  | pass |
+| loop_balance | at most 10 mV | 0.6003 to 0.6047 | 0.5809 to 0.5857 | 0.8805 to 0.8847 |  | pass |
+| regulation_still | at most 5 mV | 0.02328 to 0.0383 | 0.02124 to 0.8582 | 0.01823 to 0.02222 |  | pass |
+| step_ringing | at most 1 | 0 | 0 | 1 |  | pass |
+| step_settle | at most 20 us | 7.725 to 8.07 | 9.865 to 10.36 | 9.4 to 10.49 |  | pass |
+| step_no_reset | at most 0 us | 0 | 0 | 0 |  | pass |
+| reset_carrier_loss | at most 10 % | 1.171 to 3.813 | 1.054 to 6.847 | 1.56 to 3.795 |  | pass |
+| reset_carrier_return | at most 10 % | 1.414 to 3.537 | 1.451 to 6.602 | 1.785 to 3.464 |  | pass |
+| reset_ramp_100us | at most 10 % | 3.935 to 4.749 | 0.05492 to 4.083 | 4.036 to 4.919 |  | pass |
+| reset_ramp_1ms | at most 10 % | 2.907 to 5.925 | 2.93 to 3.649 | 0.9437 to 6.333 |  | pass |
 
 | trim code | tt | slow_cold | fast_hot | mismatch at tt |
 |---|---|---|---|---|
 | regulation runs | 8 | 5 | 10 | 5, 6, 7, 8, 9, 10 |
 
-Figures of the rows marked error, read from the same run's logs. Sample 10 at tt has no trim table
-(its code 15 has no regulated point), and the other nine samples give:
+Figures of the rows marked error, read from the same run's logs. Mismatch sample 4 at tt holds reset
+at its RF point at 3.6 Vpp in the 1.0 V range, because its headroom detector trips above the vrect
+that point leaves (doc/notes/reset-headroom-detector.md). The other nine samples give:
 
-- vout_12_mismatch: 1.190 to 1.200 V at 4.2 Vpp and 1.197 to 1.206 V at 4.6 Vpp, trim codes 5 to 10.
-- vout_10_mismatch: 0.9917 to 0.9994 V.
-- drift_12_mismatch and drift_10_mismatch: 0.07 to 0.53 mV.
-- ripple_mismatch: 0.18 to 0.20 mV, and efficiency_mismatch: 21.2 to 21.9%.
-
-regulation_still misses at fast_hot, 40 uA, in the 1.2 V range only (735 mV), where the drawn pass
-device holds a limit cycle of its pull-up. The same wiring makes step_ringing fail
-(doc/notes/layout-pass-device.md).
-
+- vout_10_mismatch: 0.9855 to 0.9994 V, trim codes 5 to 10.
+- drift_10_mismatch: 0.021 to 0.514 mV.
 
 The project adds rows of its own, from the cases of the design review: start-up settling and
 overshoot, reset on slow ramps, fades, carrier loss and linear ramps of 100 us and 1 ms, load steps,
