@@ -64,20 +64,6 @@ proc trim::header {celsius} {
     return $text
 }
 
-# The table reads none of the row's conditions, so they and the header's comments are left out of its
-# deck. The three rows of one corner or sample then give the same deck, and so share one table.
-proc trim::table_header {} {
-    set lines {}
-    foreach line [split [trim::header 27] "\n"] {
-        if {[regexp {^\s*\*} $line]
-                || [regexp -nocase {^\s*\.param\s+(iload|range12|vin_pp)\s*=\s*\S+\s*$} $line]} {
-            continue
-        }
-        lappend lines $line
-    }
-    join $lines "\n"
-}
-
 # NGSPICE
 # A run fails on a non-zero exit and on any error that ngspice reports and then carries on from.
 proc trim::simulate {name deck} {
@@ -114,21 +100,24 @@ proc trim::figures {text} {
 # TRIM TABLE
 # The whole circuit at 27 C with the corner's process, from a DC vrect, in the 1.2 V range at 40 uA,
 # for every code in one run, so that every code sees the same mismatch draw as the RF point.
-proc trim::table_deck {netlist} {
+proc trim::table {} {
+    global env
+    variable root
+    variable folder
     variable supply
     variable load
-    join [list \
+    set deck [join [list \
         "Binharv trim table at 27 C" \
-        [trim::table_header] \
-        $netlist \
+        [trim::header 27] \
+        ".include $env(SIGNOFF_NETLIST)" \
         [trim::expand spice/bh_reg.spice] \
         [trim::expand spice/binharv.spice] \
         [trim::expand benches/trim_table.inc] \
         ".param supply=$supply iload_trim=$load" \
-        ".end"] "\n"
-}
-
-proc trim::table_rows {text} {
+        ".end"] "\n"]
+    if {[catch {trim::simulate trim_table $deck} text]} {
+        trim::fail $text
+    }
     set rows {}
     foreach line [split $text "\n"] {
         if {[regexp {^trim_point (\d+) (\S+)$} [string trim $line] -> code vout]} {
@@ -136,92 +125,13 @@ proc trim::table_rows {text} {
         }
     }
     if {[llength $rows] != 32} {
-        error "trim table: [expr {[llength $rows] / 2}] of 16 codes were printed"
-    }
-    foreach {code vout} $rows {
-        if {![string is double -strict $vout]} {
-            error "trim table: code $code gave '$vout'"
-        }
-    }
-    return $rows
-}
-
-# SHARED TABLES
-# The runs of one sign-off run share a folder beside their own, which the sign-off empties with the rest
-# of its output, so no table outlives the run that made it. A table is keyed by the digest of its whole
-# deck with the netlist written out, and the first run to take the lock simulates it. A lock whose
-# process has gone is taken over.
-proc trim::digest {text} {
-    lindex [exec sha256sum << $text] 0
-}
-
-proc trim::alive {path} {
-    if {[catch {trim::read_text $path} pid] || ![string is integer -strict [string trim $pid]]} {
-        return 1
-    }
-    file exists [file join /proc [string trim $pid]]
-}
-
-proc trim::shared {key log produce} {
-    variable folder
-    set store [file join [file dirname $folder] trim_tables]
-    file mkdir $store
-    set result [file join $store $key.txt]
-    set failure [file join $store $key.failed]
-    set lock [file join $store $key.lock]
-    while {1} {
-        foreach {path status} [list $result 0 $failure 1] {
-            if {[file exists $path]} {
-                if {[file exists $store/$key.log]} {
-                    file copy -force $store/$key.log $log
-                }
-                return [list $status 1 [trim::read_text $path]]
-            }
-        }
-        if {![catch {open $lock {WRONLY CREAT EXCL}} channel]} {
-            puts $channel [pid]
-            close $channel
-            break
-        }
-        if {![trim::alive $lock]} {
-            file delete $lock
-            continue
-        }
-        after 1000
-    }
-
-    set status [catch {uplevel #0 $produce} text]
-    if {[file exists $log]} {
-        file copy -force $log $store/$key.log
-    }
-    set written [file join $store $key.[pid]]
-    trim::write_text $written $text
-    file rename -force $written [expr {$status ? $failure : $result}]
-    file delete $lock
-    list $status 0 $text
-}
-
-proc trim::table {} {
-    global env
-    variable folder
-    set netlist [trim::read_text $env(SIGNOFF_NETLIST)]
-    set deck [trim::table_deck ".include $env(SIGNOFF_NETLIST)"]
-    set key [trim::digest [trim::table_deck $netlist]]
-    set log [file join $folder trim_table.log]
-    trim::write_text [file join $folder trim_table.sp] $deck
-
-    lassign [trim::shared $key $log [list trim::simulate trim_table $deck]] status shared text
-    if {$shared} {
-        puts stderr "regulation: trim table $key simulated by another run of this sign-off"
-    }
-    if {$status} {
-        trim::fail $text
-    }
-    if {[catch {trim::table_rows $text} rows]} {
-        trim::fail $rows
+        trim::fail "trim table: [expr {[llength $rows] / 2}] of 16 codes were printed"
     }
     set lines {}
     foreach {code vout} $rows {
+        if {![string is double -strict $vout]} {
+            trim::fail "trim table: code $code gave '$vout'"
+        }
         lappend lines "$code $vout"
     }
     trim::write_text [file join $folder trim_table.txt] "[join $lines \n]\n"

@@ -137,12 +137,10 @@ nominal step (1.2075 V), so it ends on the highest code not above that threshold
 (benches/regulation.tcl) trims every corner and mismatch sample before it measures:
 
 1. The whole front end runs at 27 C with the corner's process, from a DC vrect of 1.7 V, in the 1.2 V
-   range at 40 uA, for all 16 codes in one ngspice run, through the sign-off's netlist and seed. The
-   three regulation rows of one corner or sample give the same table deck, so the first of them
-   simulates it and the others take it from the sign-off's output folder. Each code is reached by DC
-   continuation from its neighbour in one sweep that runs up, down and up again, and the bench fails on
-   a code out of regulation, on a step from the code below that is out of line, or on a code whose
-   points on the way down and up differ.
+   range at 40 uA, for all 16 codes in one ngspice run, through the sign-off's netlist and seed. Each
+   code is reached by DC continuation from its neighbour in one sweep that runs up, down and up again,
+   and the bench fails on a code out of regulation, on a step from the code below that is out of line,
+   or on a code whose points on the way down and up differ.
 2. The table feeds the static model model/bh_vout_code.sv, and the search runs on it in Icarus
    (benches/trim_search.sv).
 3. The code found is strapped onto the RF steady-state point at the corner's own temperature and supply.

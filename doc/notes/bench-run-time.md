@@ -24,15 +24,10 @@ bench 2,640 s and the function bench 2,280 s. Three causes stood out in its logs
   where it used to settle. Newton is given 1000 iterations by a `.option` line, since every reset
   drops one set in the control block. The settling test, the default storage time constant and the
   retries are unchanged.
-- **Trim table.** The table's deck leaves out the header's comments and the row's iload, range12 and
-  vin_pp, which it never reads. It is keyed by the SHA-256 of the whole deck with the netlist written
-  out, and kept in `trim_tables/` beside the run folders, which the sign-off empties at every run. The
-  first run to create the lock file simulates the table, the others wait for it and copy its log. A
-  lock whose process has gone is taken over, and a failed table is kept as a failure, so that the
-  other runs fail with the same message instead of simulating it again.
-
-The twelve tables of the two regulation runs below are the same as those of the CI run to the last
-digit, and the nine nominal runs simulated three of them.
+- **Trim table.** For a while the three regulation rows of one corner or sample shared one table,
+  simulated by the first run under a lock file in the sign-off's output. Once the table became one DC
+  continuation (doc/notes/reference-top-code.md) it took 6 s in place of about 30 s, so the sharing
+  saved about 160 s of CPU over the whole run, and it was taken out again as not worth its locking.
 
 ## Loop figures
 
