@@ -60,7 +60,7 @@ vref it stays within 0.953 to 0.962 V and the cycle goes on unchanged (0.955 to 
 drives only its pin, so the reset block cannot take part. The gate swings between 0.81 and 1.68 V
 and the pull-up's threshold node up2 between 0.54 and 1.67 V. With the wiring capacitance on up2
 removed from the extracted bh_pass and nothing else changed, the same 2 us ramp settles at 1.2742 V
-within 16 us. This is the relaxation of the pull-up that makes step_ringing fail with the drawn cell
+within 16 us. This is the relaxation of the pull-up that made step_ringing fail with the drawn cell
 (doc/notes/layout-pass-device.md). In mismatch sample 10 it lasts from a stiff supply, while at tt
 without mismatch the same ramp settles.
 
