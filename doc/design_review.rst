@@ -153,8 +153,9 @@ bh_cstore, bh_div and bh_ota.
      - Blocks the plan's 5% overshoot
      - A 58 fF capacitor from vrect through about 270 kOhm of rhigh into the PTAT resistor cancels the ramp current;
        larger mirror and copy devices (doc/notes/reference-ramp-error.md).
-     - startup_overshoot, 0.01% at tt and slow_cold, still 7.5 to 9.0% at fast_hot (pending, eight
-       attempts in doc/notes/reference-start-up-spike.md).
+     - startup_overshoot, 0.01% at tt and slow_cold, still 11.3% at fast_hot with bh_pass drawn
+       (pending, attempts in doc/notes/reference-start-up-spike.md and
+       doc/notes/startup-whole-regulator.md).
    * - T3
      - Reset asserts late on a carrier loss: rst_n falls with vout 26.6% low at tt.
      - Blocks reset in use
@@ -165,8 +166,9 @@ bh_cstore, bh_div and bh_ota.
      - Blocks vout_10 and its mismatch row
      - Pass device four times wider, high-side diodes twice as wide, antenna retuned to 116 nH
        (doc/notes/ldo-low-range-dropout.md).
-     - vout_10_mismatch, 0.989 to 1.000 V after trim (run by CI). vout_10 at slow_cold still has no
-       operating point (pending).
+     - vout_10, 0.9875 V at slow_cold, and vout_10_mismatch, 0.9855 to 0.9994 V after trim in nine
+       samples (run by CI). Sample 4 holds reset at that point, since its headroom detector trips at
+       1.075 V (pending, doc/notes/reset-headroom-detector.md).
    * - T5
      - Reset releases on an output still too high, +7.9% at fast_hot.
      - Blocks reset_release
@@ -197,7 +199,7 @@ bh_cstore, bh_div and bh_ota.
      - The untrimmed spread (vref sigma about 2.8%) nearly fills the trim range.
      - Blocks mismatch rows after trim
      - Mirror and copy devices four times the area (doc/notes/reference-spread.md).
-     - Reference bench, 20 samples: sigma 2.3%; untrimmed_error_mismatch 0.1 to 3.9% and every
+     - Reference bench, 20 samples: sigma 2.3%; untrimmed_error_mismatch 0.2 to 3.5% and every
        mismatch sample trimmed into its window (run by CI).
    * - T10
      - A load step between 20 and 40 uA, in the step bench with its 34 kOhm source, asserts reset: 0.7
