@@ -44,9 +44,9 @@ cap_cmim capacitors.
 
 ## Results
 
-Every figure below comes from the CI run of commit 4db7557: `bash .ci/run` in a fresh clone, with an
+Every figure below comes from the CI run of commit ab48779: `bash .ci/run` in a fresh clone, with an
 empty HOME and nothing else running on the 8-core machine. It ended SIGNOFF OPEN, with every failing
-row on the list in `signoff/pending`, and took 20 minutes 45 seconds of wall time and 9,176 s of CPU
+row on the list in `signoff/pending`, and took 24 minutes 28 seconds of wall time and 10,986 s of CPU
 (user and system, measured by `/usr/bin/time -v`). bh_cstore, bh_div, bh_ota and bh_pass are
 simulated from their extracted layouts, and bh_rect, bh_vref, bh_cout and bh_por from their
 schematics, so the rows that name the extracted core are judged with the rectifier on its schematic.
