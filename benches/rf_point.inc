@@ -8,13 +8,12 @@
 * Starting drive and vrect at 27 C, fitted to the settled runs of the regulation points at tt. The
 * control block adds the corner's temperature. The runs refine both. The includer sets start_offset,
 * which moves the first start by a few millivolts when a run is repeated.
-.param emf={1.07326 + 0.400187*(vin_pp - 4.2) - 0.004155*(vin_pp - 4.2)*(vin_pp - 4.2)}
+.include benches/drive.inc
 .param vstart={1.2562 + 0.399032*(vin_pp - 4.2) + 0.0721083*(vin_pp - 4.2)*(vin_pp - 4.2) + start_offset}
 .csparam p_fcar={fcar}
 .csparam p_vin_pp={vin_pp}
 .csparam p_range12={range12}
 .csparam p_tau={tau_store}
-.csparam p_emf={emf}
 .csparam p_vstart={vstart}
 
 * SOURCE AND PIN AMMETERS
@@ -84,7 +83,7 @@ let fcs_well = 0.52025 + 1.0575e-4*(celsius - 27) + 3.17e-7*(celsius - 27)*(cels
 * corner starts where its last run started.
 let swing = p_vin_pp - 4.2
 let warm = celsius - 27
-let emf = p_emf + warm*(7.0631e-4 + 5.95419e-5*swing + 8.33059e-5*swing*swing) + warm*warm*(1.46969e-6 - 1.47119e-6*swing - 4.76518e-6*swing*swing)
+let emf = p_emf + warm*p_emf_per_k + warm*warm*p_emf_per_k2
 let vstart = p_vstart + warm*(7.40163e-4 - 1.46947e-5*swing + 1.96205e-4*swing*swing) + warm*warm*(-2.19663e-6 + 1.76446e-6*swing + 8.52461e-8*swing*swing)
 let tau = p_tau
 let pp_per_volt = 1.5
