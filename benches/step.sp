@@ -1,7 +1,8 @@
-Binharv regulator response to a load step between half and full load
-.param range12=1 code=8
-.param ilight=20e-6 iheavy=40e-6 rsrc=34k
-.param tedge=30n tup=20u tdown=60u tstop=100u
+Binharv regulator response to load steps up to full load
+.param range12=1 code=8 profile=0
+.param ilight={profile > 0.5 ? 0 : 20e-6} iheavy=40e-6 rsrc={profile > 0.5 ? 7k : 34k}
+.param tedge=30n
+.param tup={profile > 0.5 ? 10u : 20u} tdown={profile > 0.5 ? 40u : 60u} tstop={profile > 0.5 ? 70u : 100u}
 .csparam p_tup={tup}
 .csparam p_tdown={tdown}
 .csparam p_tstop={tstop}
@@ -9,9 +10,11 @@ Binharv regulator response to a load step between half and full load
 .include spice/bh_reg.spice
 
 * RECTIFIER AND STORAGE
-* The source sits where the rectifier's 34 kOhm puts vrect at vdd under the heavy load. That resistance
-* is the rectifier's slope near full load, so the step stays between half and full load, and vrect
-* moves by about 0.7 V with the storage time constant.
+* The source sits where the rectifier puts vrect at vdd under the heavy load. Profile 0 steps between
+* half and full load behind 34 kOhm, the rectifier's slope near full load, so vrect moves by about
+* 0.7 V with the storage time constant. Profile 1 steps between no load and full load, as the tag's
+* logic does when it leaves reset, behind 7 kOhm, the rectifier's output resistance near 40 uA at tt,
+* which keeps vrect at no load within 0.3 V of vdd.
 vsup src 0 {vdd + rsrc*(iheavy + 8e-6)}
 rsrc src vrect {rsrc}
 xcstore vrect 0 bh_cstore
@@ -124,6 +127,7 @@ end
 
 let step_crossings = crossings_max
 let step_settle_us = settle_max
+let reset_us = max(up_reset_us, down_reset_us)
 echo "up_crossings = $&up_crossings"
 echo "up_settle_us = $&up_settle_us"
 echo "up_final_v = $&up_final_v"
@@ -134,5 +138,6 @@ echo "step_crossings = $&step_crossings"
 echo "step_settle_us = $&step_settle_us"
 echo "up_reset_us = $&up_reset_us"
 echo "down_reset_us = $&down_reset_us"
+echo "reset_us = $&reset_us"
 .endc
 .end

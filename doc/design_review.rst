@@ -208,4 +208,11 @@ bh_cstore, bh_div and bh_ota.
      - Spurious reset in use
      - The rising slope only restarts a delay that still counts, through two NMOS devices gated by rise
        and hold, and no longer drives clear (doc/notes/reset-load-step.md).
-     - step_no_reset, 0 us at every corner in both ranges (run by CI).
+     - down_reset_us of the step bench, 0 us at every corner in both ranges (run by CI), inside
+       step_no_reset.
+   * - T11
+     - The tag's logic, drawing 40 uA once released, resets itself, from RF-on at tt and on every load
+       step up.
+     - Tag never runs
+     - Open (doc/notes/reset-tag-load.md).
+     - powerup_no_reset and step_no_reset, pending (run by CI).

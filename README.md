@@ -118,8 +118,11 @@ that point leaves (doc/notes/reset-headroom-detector.md). The other nine samples
 
 The project adds rows of its own, from the cases of the design review: start-up settling and
 overshoot, reset on slow ramps, fades, carrier loss and linear ramps of 100 us and 1 ms, load steps,
-the output and loop balance at no load, and the stillness of the output from a stiff supply. They are
-the rows after efficiency_typical above.
+the output and loop balance at no load, the stillness of the output from a stiff supply, and the
+power-up from RF-on with the tag's load switched on by the release. They are the rows after
+efficiency_typical above. The tag's own load still asserts reset: rst_n falls again after its first
+release from RF-on (powerup_no_reset, tt alone), and after every load step up (step_no_reset), so both
+rows are open (doc/notes/reset-tag-load.md).
 
 Other figures:
 

@@ -27,8 +27,8 @@ gate is hold, which is high only until the delay has run. A rising vrect therefo
 is still counting, but leaves a released reset alone. The clear gate keeps its other three inputs
 (ready, over and still), and the inverter that made quiet from rise is gone.
 
-The step bench now prints the time with reset asserted after each step, and the own row step_no_reset
-holds the step down at 0 us. From `signoff sim signoff/binharv.toml step --samples 0 -j 4`:
+The step bench prints the time with reset asserted after each step, and the step down stays at 0 us.
+From `signoff sim signoff/binharv.toml step --samples 0 -j 4`:
 
 | corner | down_reset_us, 1.0 and 1.2 V ranges | up_reset_us, 1.0 and 1.2 V ranges | step_settle |
 |---|---|---|---|
@@ -41,5 +41,5 @@ The reset rows of the startup bench moved by less than 0.1 points
 reset_carrier_return 6.6%, reset_slow_ramp 2.9%, reset_release 2.5%, reset_ramp_100us 4.9% and
 reset_ramp_1ms 6.3%, each at its worst corner.
 
-The reset after the step up is held for up to 24 us, the slope detector's recovery and the full delay,
-and no row judges it.
+The reset after the step up is held for up to 24 us, the slope detector's recovery and the full delay.
+step_no_reset judges the steps up as well, and is open (doc/notes/reset-tag-load.md).
