@@ -50,6 +50,7 @@ row on the list in `signoff/pending`, and took 24 minutes 28 seconds of wall tim
 (user and system, measured by `/usr/bin/time -v`). bh_cstore, bh_div, bh_ota and bh_pass are
 simulated from their extracted layouts, and bh_rect, bh_vref, bh_cout and bh_por from their
 schematics, so the rows that name the extracted core are judged with the rectifier on its schematic.
+Every bench that loads vout puts 10 pF on it beside bh_cout, the ripple and efficiency runs included.
 Each corner column spans the row's conditions there, and the mismatch column spans the samples at tt.
 The table is printed by `python3 doc/results.py` from that run's report.json and values.csv, and a row
 with an error there shows no figures.
@@ -120,9 +121,14 @@ The project adds rows of its own, from the cases of the design review: start-up 
 overshoot, reset on slow ramps, fades, carrier loss and linear ramps of 100 us and 1 ms, load steps,
 the output and loop balance at no load, the stillness of the output from a stiff supply, and the
 power-up from RF-on with the tag's load switched on by the release. They are the rows after
-efficiency_typical above. The tag's own load still asserts reset: rst_n falls again after its first
-release from RF-on (powerup_no_reset, tt alone), and after every load step up (step_no_reset), so both
-rows are open (doc/notes/reset-tag-load.md).
+efficiency_typical above. The startup bench feeds vrect through 2 kOhm onto the storage capacitor and
+ramps it in 2 us, so startup_settle and startup_overshoot are figures of that source, not of the
+output from RF-on, which overshoots by a few percent (4.4% at tt in the power-up run of
+doc/notes/reset-tag-load.md, where reset was released at that level). step_no_reset covers the
+steps from 20 to 40 uA behind 34 kOhm and from 0 to 40 uA behind 7 kOhm, each up and down. The tag's
+own load still asserts reset: rst_n falls again after its first release from RF-on
+(powerup_no_reset, tt alone) and after every step up, so both rows are open
+(doc/notes/reset-tag-load.md).
 
 Other figures:
 
