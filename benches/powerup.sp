@@ -26,8 +26,8 @@ cload vout 0 10p
 crst rst_n 0 20f
 
 * A power-up through the carrier takes about 0.3 s of CPU a cycle at the sign-off's time-step control,
-* so the truncation error is allowed to be larger here alone. At tt it moves the release by 4 ns.
-.options trtol=20
+* so the truncation error is allowed to be larger here alone. At tt it moves the release by 5 ns.
+.options trtol=50
 
 .control
 set num_threads=1
@@ -49,7 +49,7 @@ altermod xdut.xrect.xd3.xdpwdnw:dincaparea_mod fcs = $&fcs_well
 altermod xdut.xrect.xd4.xdpwdnw:dincaparea_mod fcs = $&fcs_well
 
 * FROM EMPTY CAPACITORS
-* The run stops 2 us after rst_n first rises through 0.6 V, which is long enough for the load that
+* The run stops 1 us after rst_n first rises through 0.6 V, which is long enough for the load that
 * the release switches on to pull the output through its dip, or at tstop if reset is never released.
 let period = 1/915e6
 let tstep = period/64
@@ -59,7 +59,7 @@ stop when v(rst_n) > 0.6
 tran $&tstep $&p_tstop 0 $&tmax uic
 let first_rise = time[length(time) - 1]
 if first_rise < 0.999*p_tstop
-  let tend = first_rise + 2u
+  let tend = first_rise + 1u
   delete all
   stop when time > $&tend
   resume

@@ -4,7 +4,9 @@ Binharv start-up and reset from a ramped rectified node
 .param profile=0
 .param supply={vdd}
 .param tstop={profile > 4.5 ? 1.05m : (profile > 3.5 ? 110u : (profile > 2.5 ? 42u : (profile > 1.5 ? 230u : (profile > 0.5 ? 40u : 15u))))}
-.param tstep={profile > 4.5 ? tstop/10000 : (profile > 3.5 ? tstop/5000 : 5n)}
+* The 230 us fade takes a 20 ns step, which gives its figures to within 0.02 points of a 5 ns step, the
+* step of the other short profiles, at about a third of the CPU.
+.param tstep={profile > 4.5 ? tstop/10000 : (profile > 3.5 ? tstop/5000 : (profile > 1.5 && profile < 2.5 ? 20n : 5n))}
 .csparam p_range12={range12}
 .csparam p_profile={profile}
 .csparam p_tstop={tstop}

@@ -2,7 +2,7 @@ Binharv regulator response to load steps up to full load
 .param range12=1 code=8 profile=0
 .param ilight={profile > 0.5 ? 0 : 20e-6} iheavy=40e-6 rsrc={profile > 0.5 ? 7k : 34k}
 .param tedge=30n
-.param tup={profile > 0.5 ? 10u : 20u} tdown={profile > 0.5 ? 40u : 60u} tstop={profile > 0.5 ? 70u : 100u}
+.param tup={profile > 0.5 ? 5u : 10u} tdown={profile > 0.5 ? 30u : 40u} tstop={profile > 0.5 ? 55u : 70u}
 .csparam p_tup={tup}
 .csparam p_tdown={tdown}
 .csparam p_tstop={tstop}
@@ -25,6 +25,13 @@ xreg vrect vout 0 range trim3 trim2 trim1 trim0 rst_n bh_reg
 * STRAPS
 .include benches/straps.inc
 
+* START
+* Newton from zero fails on the reset block's Schmitt inverter, and ngspice then falls back on a 100 us
+* power-up transient. A start at the regulated point with 1000 iterations lets Newton converge. The gate
+* is left free, since its drop from vrect moves by several tenths of a volt over the corners and loads.
+.nodeset v(vrect)={vdd + rsrc*(iheavy - ilight)} v(vout)={range12 > 0.5 ? 1.2 : 1.0}
++ v(xreg.fb)=0.9 v(xreg.vref)=0.9 v(rst_n)={range12 > 0.5 ? 1.2 : 1.0}
+
 * LOAD
 iload vout 0 pwl(0 {ilight} {tup} {ilight} {tup + tedge} {iheavy} {tdown} {iheavy} {tdown + tedge} {ilight})
 cload vout 0 10p
@@ -33,9 +40,10 @@ cload vout 0 10p
 set num_threads=1
 
 * OPERATING POINT
-* Newton fails on the reset block in some cases, and ngspice then takes the end of a power-up transient
-* from zero. It is set long enough to pass the start-up overshoot, as in the loop bench.
+* Where Newton still fails, ngspice takes the end of a power-up transient from zero. It is set long
+* enough to pass the start-up overshoot, as in the loop bench.
 optran 1 1 1 10n 100u 0
+option itl1=1000
 
 save v(vout) v(vrect) v(xreg.fb) v(xreg.vref) v(rst_n)
 tran 5n $&p_tstop 0 5n

@@ -130,3 +130,27 @@ table and the search and runs the same RF point at code 8, with the same three a
 and 40 mV lower. `signoff sim signoff/binharv.toml function --samples 0 -j 3` then gives
 function_typical 1.19487 V at tt, function_corners 1.1767 to 1.2148 V and function_drift at most
 0.508 mV.
+
+## Room for the power-up from RF-on
+
+The CI run of commit 8e4293f added the power-up bench and the step bench's step from no load, and
+took 12,950 s of CPU, over the 12,500 s that keep CI within its limit on two cores. From the times of
+its run folders, the power-up took 702 s (trtol 20, stopped 2 us after the release), the twelve step
+runs 793 s, of which 8 reached their operating point only by the 100 us transient fallback, and the
+six fades of the startup bench 672 s, at a 5 ns step over 230 us.
+
+- **Fade.** The fade takes a 20 ns step. `signoff sim signoff/binharv.toml startup --corner
+  tt,slow_cold,fast_hot --samples 0 --at profile=2` ran every fade through and gave reset_fade
+  within 0.011 points of the CI run (3.83 to 8.41%), at 33 s of CPU a run.
+- **Step bench.** The operating point starts from a nodeset at the regulated point with 1000 Newton
+  iterations, as the loop bench does, and the steps come at 10 and 40 us (5 and 30 us in the step
+  from no load), since every step settles within 11 us. One run of twelve still takes the fallback.
+  `signoff sim signoff/binharv.toml step --corner tt,slow_cold,fast_hot --samples 0` gave every
+  settling time within 0.31 us of the CI run, the final values within 4 mV, the same crossings and the
+  reset times within 5 ns, in 465 s of CPU for the twelve runs.
+- **Power-up.** The run stops 1 us after the release and takes trtol 50, which moves the release at
+  tt by 5 ns against the sign-off's own time-step control and keeps the fall that the bench counts
+  (540 s of CPU, doc/notes/reset-tag-load.md).
+
+We also tried trtol 20 on the RF steady-state point. It moved efficiency at tt by 0.2 points and
+ripple by 10%, so the steady-state runs keep the sign-off's time-step control.

@@ -18,10 +18,10 @@ still node of the slope detector drops and rst_n falls at 3.38 us. The delay rel
 4.89 us, with vout at 1.25 V (4.4% above its final value, since the output overshoots while reset is
 held), and the same happens at 5.21 us.
 
-A cycle of the carrier costs about 0.3 s of CPU in the whole circuit, so the bench stops 2 us after
-the first release and runs with ngspice's trtol at 20, and powerup_no_reset runs at tt alone. From
-`signoff sim signoff/binharv.toml powerup --corner tt --samples 0` it released reset at 3.080 us,
-4 ns later than the run above, counted one fall and took 825 s of CPU.
+A cycle of the carrier costs about 0.3 s of CPU in the whole circuit, so the bench stops 1 us after
+the first release and runs with ngspice's trtol at 50, and powerup_no_reset runs at tt alone. From
+`signoff sim signoff/binharv.toml powerup --corner tt --samples 0` it released reset at 3.081 us,
+5 ns later than the run above, counted one fall and took 540 s of CPU.
 
 `signoff sim signoff/binharv.toml step --corner tt,slow_cold,fast_hot --samples 0 -j 5` gives the
 time with reset asserted after the step up. After the step down it is 0 us everywhere.
