@@ -44,16 +44,17 @@ cap_cmim capacitors.
 
 ## Results
 
-Every figure below comes from the CI run of commit ab48779: `bash .ci/run` in a fresh clone, with an
+Every figure below comes from the CI run of commit 3525c59: `bash .ci/run` in a fresh clone, with an
 empty HOME and nothing else running on the 8-core machine. It ended SIGNOFF OPEN, with every failing
-row on the list in `signoff/pending`, and took 24 minutes 28 seconds of wall time and 10,986 s of CPU
-(user and system, measured by `/usr/bin/time -v`). bh_cstore, bh_div, bh_ota and bh_pass are
-simulated from their extracted layouts, and bh_rect, bh_vref, bh_cout and bh_por from their
-schematics, so the rows that name the extracted core are judged with the rectifier on its schematic.
-Every bench that loads vout puts 10 pF on it beside bh_cout, the ripple and efficiency runs included.
-Each corner column spans the row's conditions there, and the mismatch column spans the samples at tt.
-The table is printed by `python3 doc/results.py` from that run's report.json and values.csv, and a row
-with an error there shows no figures.
+row on the list in `signoff/pending`, and took 31 minutes 27 seconds of wall time and 10,852 s of CPU
+(user and system, measured by `/usr/bin/time -v`). The power-up from RF-on, a single run of 9.5
+minutes, ends the run on one core. bh_cstore, bh_div, bh_ota and bh_pass are simulated from their
+extracted layouts, and bh_rect, bh_vref, bh_cout and bh_por from their schematics, so the rows that
+name the extracted core are judged with the rectifier on its schematic. Every bench that loads vout
+puts 10 pF on it beside bh_cout, the ripple and efficiency runs included. Each corner column spans the
+row's conditions there, and the mismatch column spans the samples at tt. The table is printed by
+`python3 doc/results.py` from that run's report.json and values.csv, and a row with an error there
+shows no figures.
 
 | row | limit | tt | slow_cold | fast_hot | mismatch at tt | status |
 |---|---|---|---|---|---|---|
@@ -94,13 +95,14 @@ with an error there shows no figures.
 | startup_overshoot | at most 5 % | 0.000566 to 0.001239 | 0.006566 to 0.01104 | 10.97 to 11.29 |  | fail |
 | reset_release_no_load | at most 10 % | 0.4769 to 1.302 | 1.445 to 1.84 | 1.639 to 2.117 |  | pass |
 | reset_slow_ramp | at most 10 % | 2.371 to 2.856 | 0.03901 to 2.314 | 2.887 to 2.903 |  | pass |
-| reset_fade | at most 10 % | 5.955 to 7.985 | 4.589 to 6.932 | 3.827 to 8.42 |  | pass |
+| reset_fade | at most 10 % | 5.951 to 7.982 | 4.589 to 6.93 | 3.825 to 8.409 |  | pass |
 | no_load_output | at most 10 % | 0.1168 to 0.1918 | 3.193 to 3.259 | 1.16 to 1.255 |  | pass |
 | loop_balance | at most 10 mV | 0.6003 to 0.6047 | 0.5809 to 0.5857 | 0.8805 to 0.8847 |  | pass |
 | regulation_still | at most 5 mV | 0.02328 to 0.0383 | 0.02124 to 0.8582 | 0.01823 to 0.02222 |  | pass |
 | step_ringing | at most 1 | 0 | 0 | 1 |  | pass |
-| step_settle | at most 20 us | 7.725 to 8.07 | 9.865 to 10.36 | 9.4 to 10.49 |  | pass |
-| step_no_reset | at most 0 us | 0 | 0 | 0 |  | pass |
+| step_settle | at most 20 us | 7.72 to 8.065 | 9.865 to 10.37 | 9.415 to 10.51 |  | pass |
+| step_no_reset | at most 0 us | 5.69 to 12.63 | 11.03 to 24.54 | 2.815 to 6.52 |  | fail |
+| powerup_no_reset | at most 0 | 1 |  |  |  | fail |
 | reset_carrier_loss | at most 10 % | 1.171 to 3.813 | 1.054 to 6.847 | 1.56 to 3.795 |  | pass |
 | reset_carrier_return | at most 10 % | 1.414 to 3.537 | 1.451 to 6.602 | 1.785 to 3.464 |  | pass |
 | reset_ramp_100us | at most 10 % | 3.935 to 4.749 | 0.05492 to 4.083 | 4.036 to 4.919 |  | pass |
