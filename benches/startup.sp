@@ -3,10 +3,12 @@ Binharv start-up and reset from a ramped rectified node
 .param iload={range12 > 0.5 ? 40e-6 : 20e-6}
 .param profile=0
 .param supply={vdd}
-.param tstop={profile > 4.5 ? 1.05m : (profile > 3.5 ? 110u : (profile > 2.5 ? 42u : (profile > 1.5 ? 230u : (profile > 0.5 ? 40u : 15u))))}
+.param tstop={profile > 6.5 ? 1.1m : (profile > 5.5 ? 10.05m : (profile > 4.5 ? 1.05m : (profile > 3.5 ? 110u : (profile > 2.5 ? 42u : (profile > 1.5 ? 230u : (profile > 0.5 ? 40u : 15u))))))}
 * The 230 us fade takes a 20 ns step, which gives its figures to within 0.02 points of a 5 ns step, the
-* step of the other short profiles, at about a third of the CPU.
-.param tstep={profile > 4.5 ? tstop/10000 : (profile > 3.5 ? tstop/5000 : (profile > 1.5 && profile < 2.5 ? 20n : 5n))}
+* step of the other short profiles, at about a third of the CPU. The 10 ms ramp takes 0.4 us and the
+* slow return 20 ns: at 1 us and at 50 to 110 ns ngspice stopped with a time step too small where the
+* reset block trips (doc/notes/reset-slow-return.md).
+.param tstep={profile > 6.5 ? 20n : (profile > 5.5 ? tstop/25000 : (profile > 4.5 ? tstop/10000 : (profile > 3.5 ? tstop/5000 : (profile > 1.5 && profile < 2.5 ? 20n : 5n))))}
 .csparam p_range12={range12}
 .csparam p_profile={profile}
 .csparam p_tstop={tstop}
@@ -17,15 +19,18 @@ Binharv start-up and reset from a ramped rectified node
 * SUPPLY PROFILES
 * 0: 0 to vdd in 2 us. 1: a slow approach that stalls at 0.95 V for 20 us. 2: the 2 us ramp, then a
 * slow fade from 15 us to 215 us down to 0.85 V, as a tag moving away from the reader. 3: the 2 us ramp,
-* the carrier lost at 15 us and back from 30 us. 4 and 5: linear ramps to vdd in 100 us and in 1 ms.
-.param rise={profile > 4.5 ? 1m : (profile > 3.5 ? 100u : 2u)}
+* the carrier lost at 15 us and back from 30 us. 4, 5 and 6: linear ramps to vdd in 100 us, 1 ms and
+* 10 ms. 7: the 2 us ramp, down to 0.5 V from 15 us to 20 us, held there and back to vdd over 1 ms from
+* 40 us, as a tag that recovers slowly from a fade.
+.param rise={profile > 6.5 ? 2u : (profile > 5.5 ? 10m : (profile > 4.5 ? 1m : (profile > 3.5 ? 100u : 2u)))}
 .param level1={profile > 0.5 && profile < 1.5 ? 0.95 : supply}
-.param hold={profile > 3.5 ? rise + 1u : (profile > 1.5 ? 15u : (profile > 0.5 ? 22u : 3u))}
-.param turn={profile > 3.5 ? rise + 2u : (profile > 2.5 ? 15.01u : (profile > 1.5 ? 215u : (profile > 0.5 ? 24u : 4u)))}
-.param level2={profile > 2.5 && profile < 3.5 ? 0 : (profile > 1.5 && profile < 2.5 ? 0.85 : supply)}
-.param back={profile > 2.5 && profile < 3.5 ? 30u : turn + 1u}
-.param level3={profile > 2.5 && profile < 3.5 ? supply : level2}
-vramp source 0 pwl(0 0 {rise} {level1} {hold} {level1} {turn} {level2} {back} {level2} {back + 2u} {level3})
+.param hold={profile > 6.5 ? 15u : (profile > 3.5 ? rise + 1u : (profile > 1.5 ? 15u : (profile > 0.5 ? 22u : 3u)))}
+.param turn={profile > 6.5 ? 20u : (profile > 3.5 ? rise + 2u : (profile > 2.5 ? 15.01u : (profile > 1.5 ? 215u : (profile > 0.5 ? 24u : 4u))))}
+.param level2={profile > 6.5 ? 0.5 : (profile > 2.5 && profile < 3.5 ? 0 : (profile > 1.5 && profile < 2.5 ? 0.85 : supply))}
+.param back={profile > 6.5 ? 40u : (profile > 2.5 && profile < 3.5 ? 30u : turn + 1u)}
+.param level3={profile > 6.5 || (profile > 2.5 && profile < 3.5) ? supply : level2}
+.param regain={profile > 6.5 ? 1m : 2u}
+vramp source 0 pwl(0 0 {rise} {level1} {hold} {level1} {turn} {level2} {back} {level2} {back + regain} {level3})
 
 * The rectifier cannot sink current, so the carrier-loss profile feeds vrect through a one-way 2 kOhm
 * source whose current stops when the carrier does.

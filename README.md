@@ -120,7 +120,8 @@ that point leaves (doc/notes/reset-headroom-detector.md). The other nine samples
 - drift_10_mismatch: 0.021 to 0.514 mV.
 
 The project adds rows of its own, from the cases of the design review: start-up settling and
-overshoot, reset on slow ramps, fades, carrier loss and linear ramps of 100 us and 1 ms, load steps,
+overshoot, reset on slow ramps, fades, carrier loss, linear ramps of 100 us, 1 ms and 10 ms and a slow
+return from 0.5 V over 1 ms, load steps,
 the output and loop balance at no load, the stillness of the output from a stiff supply, and the
 power-up from RF-on with the tag's load switched on by the release. They are the rows after
 efficiency_typical above. The startup bench feeds vrect through 2 kOhm onto the storage capacitor and
