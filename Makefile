@@ -18,7 +18,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist layout sim tt test signoff check crossings pictures clean lvs-rect
+.PHONY: all netlist layout sim tt test signoff check crossings powerup-drawn pictures clean lvs-rect
 
 all: netlist layout
 
@@ -103,3 +103,8 @@ pictures: layout
 # CROSSINGS, ONCE, OUTSIDE CI
 crossings: netlist layout
 	tclsh benches/crossings.tcl
+
+# POWER-UP WITH THE DRAWN RECTIFIER AT EVERY CORNER, OUTSIDE CI
+# Three ngspice runs at once, over an hour at slow_cold; writes doc/powerup_drawn.rst.
+powerup-drawn: netlist layout
+	tclsh benches/powerup_drawn_corners.tcl

@@ -1,7 +1,8 @@
 Binharv power-up from RF-on with the tag's logic drawing its current once reset is released
-.param vin_pp=4.2 range12=1 code=8 iload=40e-6 tstop=8u
+.param vin_pp=4.2 range12=1 code=8 iload=40e-6 gated=1 tstop=8u emf_set=0
 .csparam p_tstop={tstop}
 .csparam p_vin_pp={vin_pp}
+.csparam p_emf_set={emf_set}
 
 .include spice/bh_reg.spice
 .include spice/binharv.spice
@@ -9,8 +10,8 @@ Binharv power-up from RF-on with the tag's logic drawing its current once reset 
 .include benches/drive.inc
 
 * SOURCE
-* The drive is the one that gives vin_pp at the pins with the full load in steady state. The control
-* block adds the corner's temperature to it.
+* The drive is the one that gives vin_pp at the pins with the full load in steady state, from the fit
+* of benches/drive.inc, to which the control block adds the corner's temperature, or emf_set.
 xant rfp rfn antenna emf_pp={emf}
 
 * DEVICE UNDER TEST
@@ -20,8 +21,9 @@ xdut rfp rfn vrect vout 0 range trim3 trim2 trim1 trim0 rst_n binharv
 .include benches/straps.inc
 
 * LOAD
-* The logic draws its current only once rst_n is released, and less as vout falls below 0.5 V.
-bload vout 0 i={iload}*min(max(v(vout),0)/0.5,1)*min(max((v(rst_n)/max(v(vout),0.2) - 0.4)/0.2,0),1)
+* With gated = 1 the logic draws its current only once rst_n is released; with gated = 0 it draws it
+* from the start. It draws less as vout falls below 0.5 V.
+bload vout 0 i={iload}*min(max(v(vout),0)/0.5,1)*(gated > 0.5 ? min(max((v(rst_n)/max(v(vout),0.2) - 0.4)/0.2,0),1) : 1)
 cload vout 0 10p
 crst rst_n 0 20f
 
@@ -33,9 +35,13 @@ crst rst_n 0 20f
 set num_threads=1
 
 * DRIVE AT THE CORNER'S TEMPERATURE
+* A drive found by a steady-state run of the same circuit (emf_set, in V) takes the place of the fit.
 let celsius = $temp
 let warm = celsius - 27
 let emf = p_emf + warm*p_emf_per_k + warm*warm*p_emf_per_k2
+if p_emf_set > 0
+  let emf = p_emf_set
+end
 alterparam emf = $&emf
 reset
 
@@ -72,8 +78,14 @@ let points = length(time)
 let last = points - 1
 let index = vector(points)
 let released = (v(rst_n) gt 0.5*v(vout)) * (v(vout) gt 0.3)
+let vout_end_v = v(vout)[last]
+let vrect_end_v = v(vrect)[last]
+let end_us = time[last]*1e6
+echo "vin_pp_set = $&p_vin_pp"
 if vecmax(released) < 0.5
-  echo "error: rst_n never released"
+  echo "vout_end_v = $&vout_end_v"
+  echo "vrect_end_v = $&vrect_end_v"
+  echo "error: rst_n never released in $&end_us us"
   quit 1
 end
 let first_release = points - vecmax(released*(points - index))
@@ -81,10 +93,7 @@ let release_us = time[first_release]*1e6
 let falls = released[first_release,last-1]*(1 - released[first_release+1,last])
 let reset_falls = mean(falls)*length(falls)
 let end_released = released[last]
-let vout_end_v = v(vout)[last]
-let vrect_end_v = v(vrect)[last]
 
-echo "vin_pp_set = $&p_vin_pp"
 echo "release_us = $&release_us"
 echo "reset_falls = $&reset_falls"
 echo "end_released = $&end_released"

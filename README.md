@@ -119,6 +119,11 @@ that point leaves (doc/notes/reset-headroom-detector.md). The other nine samples
 - vout_10_mismatch: 0.9855 to 0.9994 V, trim codes 5 to 10.
 - drift_10_mismatch: 0.021 to 0.514 mV.
 
+vout_10 is read at an RF point that starts with rst_n released, so it says nothing of the release. At
+slow_cold in the 1.0 V range the reset is not released from RF-on at 3.6 Vpp: with the drawn
+rectifier vrect settles near 0.98 V there, below the 0.989 V at which the headroom detector reads
+ready (`make powerup-drawn`, doc/powerup_drawn.rst, doc/notes/reset-low-range-release.md).
+
 The project adds rows of its own, from the cases of the design review: start-up settling and
 overshoot, reset on slow ramps, fades, carrier loss, linear ramps of 100 us, 1 ms and 10 ms and a slow
 return from 0.5 V over 1 ms, load steps,
@@ -202,8 +207,9 @@ Run the measurement tests and the sign-off of every configuration in signoff/, a
 
     make check
 
-`make sim BENCH=loop CORNER=slow_cold` runs one bench at one corner while designing. `make crossings`
-and `make pictures` rewrite doc/crossings.rst and doc/layout/ and are not part of CI.
+`make sim BENCH=loop CORNER=slow_cold` runs one bench at one corner while designing. `make crossings`,
+`make powerup-drawn` and `make pictures` rewrite doc/crossings.rst, doc/powerup_drawn.rst and
+doc/layout/ and are not part of CI.
 
 ## Layout of the project
 
@@ -214,8 +220,8 @@ and `make pictures` rewrite doc/crossings.rst and doc/layout/ and are not part o
 | layout | Magic Tcl scripts of the drawn cells, and the GDS fix-up for rhigh |
 | rtl | the trim search |
 | model | the static model of vout against the trim code |
-| benches | ngspice decks, the antenna network, the regulation bench with its trim search, the crossings |
+| benches | ngspice decks, the antenna network, the regulation bench with its trim search, the crossings, the power-up with the drawn rectifier |
 | meas | ripple and efficiency, in Tcl |
 | tests | known-answer tests of meas, with their inputs in tests/cases and planted bugs in tests/faults |
 | signoff | sign-off configurations, the locked limits and the open items |
-| doc | design review, design notes, crossings and layout pictures |
+| doc | design review, design notes, crossings, power-up with the drawn rectifier and layout pictures |
