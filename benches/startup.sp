@@ -6,9 +6,10 @@ Binharv start-up and reset from a ramped rectified node
 .param tstop={profile > 6.5 ? 1.1m : (profile > 5.5 ? 10.05m : (profile > 4.5 ? 1.05m : (profile > 3.5 ? 110u : (profile > 2.5 ? 42u : (profile > 1.5 ? 230u : (profile > 0.5 ? 40u : 15u))))))}
 * The 230 us fade takes a 20 ns step, which gives its figures to within 0.02 points of a 5 ns step, the
 * step of the other short profiles, at about a third of the CPU. The 10 ms ramp takes 0.4 us and the
-* slow return 20 ns: at 1 us and at 50 to 110 ns ngspice stopped with a time step too small where the
-* reset block trips (doc/notes/reset-slow-return.md).
-.param tstep={profile > 6.5 ? 20n : (profile > 5.5 ? tstop/25000 : (profile > 4.5 ? tstop/10000 : (profile > 3.5 ? tstop/5000 : (profile > 1.5 && profile < 2.5 ? 20n : 5n))))}
+* slow return 200 ns, with a time point every 20 ns through its fall: at 1 us, and at 50 to 110 ns
+* through the fall, ngspice stopped with a time step too small where the reset block trips
+* (doc/notes/reset-slow-return.md).
+.param tstep={profile > 6.5 ? 200n : (profile > 5.5 ? tstop/25000 : (profile > 4.5 ? tstop/10000 : (profile > 3.5 ? tstop/5000 : (profile > 1.5 && profile < 2.5 ? 20n : 5n))))}
 .csparam p_range12={range12}
 .csparam p_profile={profile}
 .csparam p_tstop={tstop}
@@ -31,6 +32,12 @@ Binharv start-up and reset from a ramped rectified node
 .param level3={profile > 6.5 || (profile > 2.5 && profile < 3.5) ? supply : level2}
 .param regain={profile > 6.5 ? 1m : 2u}
 vramp source 0 pwl(0 0 {rise} {level1} {hold} {level1} {turn} {level2} {back} {level2} {back + regain} {level3})
+
+* A pulse train of no amplitude puts a time point every 20 ns from 15 to 21 us in profile 7 alone,
+* through the fall that trips the slope detector; in the other profiles it starts after the run.
+.param dense_start={profile > 6.5 ? 15u : 1}
+vdense dense 0 pulse(0 0 {dense_start} 1n 1n 9n 20n 300)
+rdense dense 0 1k
 
 * The rectifier cannot sink current, so the carrier-loss profile feeds vrect through a one-way 2 kOhm
 * source whose current stops when the carrier does.

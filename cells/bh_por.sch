@@ -151,7 +151,7 @@ C {lab_pin.sym} 20 100 0 0 {name=l42 lab=vrect}
 T {Vsg like the core mirror of bh_vref} 40 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 20 300 0 0 {name=R1
 w=0.5e-6
-l=310u
+l=270u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -160,10 +160,10 @@ m=1
 }
 C {lab_pin.sym} 20 270 0 0 {name=l43 lab=rail}
 C {lab_pin.sym} 20 330 0 0 {name=l44 lab=drop1}
-T {PTAT drop, trips near 1.0 V} 50 240 0 0 0.25 0.25 {}
+T {PTAT drop, trips near 0.93 to 0.96 V} 50 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 20 400 0 0 {name=R2
 w=0.5e-6
-l=310u
+l=270u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -175,7 +175,7 @@ C {lab_pin.sym} 20 430 0 0 {name=l46 lab=drop2}
 T {same as R1} 50 340 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 20 500 0 0 {name=R3
 w=0.5e-6
-l=310u
+l=270u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -187,7 +187,7 @@ C {lab_pin.sym} 20 530 0 0 {name=l48 lab=drop3}
 T {same as R1} 50 440 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 20 600 0 0 {name=R4
 w=0.5e-6
-l=310u
+l=270u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -199,7 +199,7 @@ C {lab_pin.sym} 20 630 0 0 {name=l50 lab=drop4}
 T {same as R1} 50 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 20 700 0 0 {name=R5
 w=0.5e-6
-l=310u
+l=270u
 model=rhigh
 body=gnd
 spiceprefix=X
@@ -302,13 +302,13 @@ C {lab_pin.sym} 420 650 0 0 {name=l80 lab=gnd}
 T {same as M16} 440 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 350 0 0 {name=C1
 model=cap_cmim
-w=3u
-l=3u
+w=1u
+l=1u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 700 320 0 0 {name=l81 lab=ready}
 C {lab_pin.sym} 700 380 0 0 {name=l82 lab=gnd}
-T {starts ready low} 730 290 0 0 0.25 0.25 {}
+T {small, so that ready follows a fade} 730 290 0 0 0.25 0.25 {}
 T {SLOPE DETECTOR, VRECT DOMAIN} 0 1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=M33
 l=0.5u
@@ -712,3 +712,126 @@ C {lab_pin.sym} 3380 700 0 0 {name=l206 lab=hold}
 C {lab_pin.sym} 3420 730 0 0 {name=l207 lab=gnd}
 C {lab_pin.sym} 3420 700 0 0 {name=l208 lab=gnd}
 T {only while the delay still counts} 3440 640 0 0 0.25 0.25 {}
+T {REFERENCE CHECK, VRECT DOMAIN} 1000 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1020 100 0 0 {name=RU1
+w=0.5e-6
+l=310u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1020 70 0 0 {name=l209 lab=vrect}
+C {lab_pin.sym} 1020 130 0 0 {name=l210 lab=nref1}
+T {pull-up, 8 MOhm at tt} 1050 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1020 200 0 0 {name=RU2
+w=0.5e-6
+l=310u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1020 170 0 0 {name=l211 lab=nref1}
+C {lab_pin.sym} 1020 230 0 0 {name=l212 lab=nref2}
+T {same as RU1} 1050 140 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1020 300 0 0 {name=RU3
+w=0.5e-6
+l=310u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1020 270 0 0 {name=l213 lab=nref2}
+C {lab_pin.sym} 1020 330 0 0 {name=l214 lab=nref3}
+T {same as RU1} 1050 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1020 400 0 0 {name=RU4
+w=0.5e-6
+l=310u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1020 370 0 0 {name=l215 lab=nref3}
+C {lab_pin.sym} 1020 430 0 0 {name=l216 lab=nref4}
+T {same as RU1} 1050 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1320 100 0 0 {name=RU5
+w=0.5e-6
+l=310u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1320 70 0 0 {name=l217 lab=nref4}
+C {lab_pin.sym} 1320 130 0 0 {name=l218 lab=nref5}
+T {same as RU1} 1350 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1320 200 0 0 {name=RU6
+w=0.5e-6
+l=310u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1320 170 0 0 {name=l219 lab=nref5}
+C {lab_pin.sym} 1320 230 0 0 {name=l220 lab=nref6}
+T {same as RU1} 1350 140 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1320 300 0 0 {name=RU7
+w=0.5e-6
+l=310u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1320 270 0 0 {name=l221 lab=nref6}
+C {lab_pin.sym} 1320 330 0 0 {name=l222 lab=nref7}
+T {same as RU1} 1350 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1320 400 0 0 {name=RU8
+w=0.5e-6
+l=310u
+model=rhigh
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1320 370 0 0 {name=l223 lab=nref7}
+C {lab_pin.sym} 1320 430 0 0 {name=l224 lab=nref}
+T {same as RU1} 1350 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=M53
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 570 0 0 {name=l225 lab=nref}
+C {lab_pin.sym} 980 600 0 0 {name=l226 lab=vref}
+C {lab_pin.sym} 1020 630 0 0 {name=l227 lab=gnd}
+C {lab_pin.sym} 1020 600 0 0 {name=l228 lab=gnd}
+T {one unit; nref falls once vref passes 0.5 to 0.7 V} 1040 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=M54
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 570 0 0 {name=l229 lab=ready}
+C {lab_pin.sym} 1280 600 0 0 {name=l230 lab=nref}
+C {lab_pin.sym} 1320 630 0 0 {name=l231 lab=gnd}
+C {lab_pin.sym} 1320 600 0 0 {name=l232 lab=gnd}
+T {holds ready low until vref is up} 1340 540 0 0 0.25 0.25 {}

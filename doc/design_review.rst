@@ -216,3 +216,15 @@ bh_cstore, bh_div and bh_ota.
      - Tag never runs
      - Open (doc/notes/reset-tag-load.md).
      - powerup_no_reset and step_no_reset, pending (run by CI).
+   * - T12
+     - slow_cold, 1.0 V range, RF-on at 3.6 Vpp, drawn rectifier: vrect settles below the headroom
+       detector's 0.989 V; reset never releases.
+     - Tag never runs
+     - R1 to R5 at 270 um: 0.957 V.
+     - make powerup-drawn (outside CI).
+   * - T13
+     - fast_hot, vrect rising slowly through 0.6 V: a starved nbias makes every condition read good;
+       reset releases at 40% of vout.
+     - Early release
+     - An NMOS on vref holds ready low until vref is up.
+     - reset_ramp_10ms, reset_slow_return (run by CI).

@@ -25,7 +25,7 @@ cap_cmim capacitors.
 | bh_pass | xschem, Magic | PMOS pass device (320 um), 12.8 pF Miller cap with rhigh nulling resistor, 8 pF ramp cap, bleed, gate pull-up (with a diode-loaded threshold node) and pull-down start-up paths, drawn |
 | bh_div | xschem, Magic | rhigh divider at 2 uA, PMOS range switch above the reset tap, drawn |
 | bh_cout | xschem | output cap_cmim, 29.4 pF |
-| bh_por | xschem | reset comparator, headroom detector, vrect slope detector, RC delay and Schmitt output |
+| bh_por | xschem | reset comparator, headroom detector, reference check, vrect slope detector, RC delay and Schmitt output |
 | bh_reg | SPICE | everything after the rectified node |
 | binharv | SPICE | the whole front end |
 | bh_trim | SystemVerilog | 4-bit successive-approximation trim search, run by the tester |
@@ -119,15 +119,14 @@ that point leaves (doc/notes/reset-headroom-detector.md). The other nine samples
 - vout_10_mismatch: 0.9855 to 0.9994 V, trim codes 5 to 10.
 - drift_10_mismatch: 0.021 to 0.514 mV.
 
-vout_10 is read at an RF point that starts with rst_n released, so it says nothing of the release. At
-slow_cold in the 1.0 V range the reset is not released from RF-on at 3.6 Vpp: with the drawn
-rectifier vrect settles near 0.98 V there, below the 0.989 V at which the headroom detector reads
-ready (`make powerup-drawn`, doc/powerup_drawn.rst, doc/notes/reset-low-range-release.md).
+vout_10 is read at an RF point that starts with rst_n released, so it says nothing of the release.
+From RF-on at 3.6 Vpp in the 1.0 V range with 20 uA and the drawn rectifier, reset is released at
+11.8 us at slow_cold, 5.1 us at tt and 2.8 us at fast_hot, with vout within 4% of 1.0 V
+(`make powerup-drawn` outside CI, doc/powerup_drawn.rst).
 
 The project adds rows of its own, from the cases of the design review: start-up settling and
 overshoot, reset on slow ramps, fades, carrier loss, linear ramps of 100 us, 1 ms and 10 ms and a slow
-return from 0.5 V over 1 ms, load steps,
-the output and loop balance at no load, the stillness of the output from a stiff supply, and the
+return from 0.5 V over 1 ms, load steps, the output and loop balance at no load, the stillness of the output from a stiff supply, and the
 power-up from RF-on with the tag's load switched on by the release. They are the rows after
 efficiency_typical above. The startup bench feeds vrect through 2 kOhm onto the storage capacitor and
 ramps it in 2 us, so startup_settle and startup_overshoot are figures of that source, not of the

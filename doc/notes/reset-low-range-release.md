@@ -45,6 +45,36 @@ slow_cold at 3.6 Vpp and 20 uA, and the regulator's inrush first pulls vrect to 
 reset at its RF point in the regulation bench (vout_10_mismatch), is the same detector with its
 threshold at 1.075 V.
 
-## Not yet repaired
+## Attempts
 
-Until bh_por is mended, the README says beside vout_10 that reset is not released there.
+The threshold has a window. In the 1.0 V range vout follows vrect in dropout, so reset must not be
+released before vrect is above about 0.92 V, or the output would be more than 10% below its final
+value on a slow ramp; and it must be released at 0.978 V at slow_cold, with room for mismatch.
+
+1. Segments of 186 um in R1 to R5 in place of 310 um (earlier, doc/notes/reset-headroom-detector.md):
+   threshold 0.845 V at tt, and four slow-ramp rows failed. Not kept.
+2. Segments of 270 um: thresholds 0.957 V at slow_cold, 0.930 V at tt and 0.935 V at fast_hot, with
+   every startup row met, but reset_fade at 9.77% at slow_cold in the 1.0 V range (`signoff sim
+   signoff/binharv.toml startup --corner tt,slow_cold,fast_hot --samples 0 -j 5`), since `ready`, with
+   C1 at 3 by 3 um charged by a few nanoamps, fell 16 mV late on the fade.
+3. Segments of 270 um and C1 at 1 by 1 um, kept, with the reference check of
+   doc/notes/reset-slow-return.md that holds `ready` low until vref is up. On the fade at tt `ready`
+   now falls at 0.922 V in place of 0.914 V, and reset_fade is 9.0% at worst.
+
+## Results
+
+`make powerup-drawn` on the repaired block (doc/powerup_drawn.rst) releases reset at every corner,
+with vout within 4% of 1.0 V 1 us after the release:
+
+| corner | trim code | released at | vout 1 us later | vrect 1 us later |
+|---|---|---|---|---|
+| slow_cold | 5 | 11.84 us | 0.9608 V | 0.9756 V |
+| tt | 8 | 5.09 us | 0.9826 V | 1.016 V |
+| fast_hot | 10 | 2.82 us | 1.0044 V | 1.052 V |
+
+At slow_cold vout is still rising 1 us after the release, 0.8 mV above the bottom of its window.
+Mismatch sample 4 at tt now trims to code 7 and regulates at 0.9932 V with reset released
+(doc/notes/reset-headroom-detector.md). The startup rows, the loop, quiescent and step benches and the
+RF points of the 1.0 V range at 3.6 Vpp hold at each corner where they held (`signoff sim
+signoff/binharv.toml BENCH --corner tt,slow_cold,fast_hot --samples 0`); iq at tt rises from 6.96 to
+7.17 uA with the reference check's pull-up.

@@ -31,13 +31,48 @@ is high, and the slope detector, also biased from nbias, leaves `still` near vre
 inputs high the clear gate lets the delay run, and rst_n follows vout. At tt and slow_cold vout stays
 near zero until the core conducts, so `over` holds reset there.
 
-## Not yet repaired
+## Attempts
 
-The rows stand in signoff/pending until bh_por holds reset while the reference starts.
+1. A copy of the core current (two units, through a PMOS mirror) into 4 MOhm as a fourth input of the
+   clear gate. At fast_hot the core already carries a tenth of its current at 0.6 V, enough to lift
+   that node past the gate's threshold, and rst_n still rose at 0.603 V (57.8% in the 1.0 V range, in a
+   scratch copy of the 10 ms ramp at no load).
+2. A check of vref itself: an NMOS with its gate on vref (8 by 1 um) against an 8 MOhm pull-up from
+   vrect, pulling `ready` low while its drain is high. Its threshold at fast_hot was only 0.38 V of
+   vref, reached at 0.607 V of vrect, and rst_n still rose there (56.3%).
+3. The same check with a one-unit NMOS (1 by 4 um), kept. Its drain falls once vref passes 0.51 V at
+   fast_hot, 0.60 V at tt and 0.68 V at slow_cold (vrect 0.64, 0.73 and 0.82 V, 10 ms ramp, no load),
+   and the final vref of 0.89 V stays 0.21 V above the slow_cold threshold.
+
+The check needs no bias current, so it holds `ready` low from the first millivolts of vrect until the
+reference is up. Its pull-up draws 0.21 uA at 1.7 V at tt.
+
+## Results
+
+From `signoff sim signoff/binharv.toml startup --corner tt,slow_cold,fast_hot --samples 0 --at profile=6,7` on the
+repaired block (schematic of bh_vref, bh_cout and bh_por):
+
+| corner | reset_ramp_10ms, 1.0 V range | 1.2 V range | reset_slow_return, 1.0 V range | 1.2 V range |
+|---|---|---|---|---|
+| tt | 7.79% | 6.59% | 7.38% | 6.11% |
+| slow_cold | 7.89% | 3.62% | 7.40% | 3.50% |
+| fast_hot | 5.84% | 6.94% | 5.58% | 6.46% |
+
+In the 1.0 V range reset is now released earlier on the ramp, once vrect passes the lower threshold of
+the headroom detector (doc/notes/reset-low-range-release.md), so the figures there rise from 3 to 5%
+to near 8%. Every other startup row holds at each corner; reset_fade is 9.0% at tt and slow_cold in
+the 1.0 V range, from 6.0% and 6.9%, since the lower threshold also asserts reset later on the fade.
 
 ## Time steps of the slow profiles
 
-The 10 ms ramp takes a step limit of 0.4 us and the return 20 ns. At 1 us the ramp stopped with
-"timestep too small, trouble with node vrect" where the reset block trips, and at 110 ns the return
-stopped at 15.3 us, as the slope detector tripped on the fall. With the circuit before the repair
-all twelve runs above completed. In scratch runs a ramp took about 60 s of CPU and a return 150 s.
+The 10 ms ramp takes a step limit of 0.4 us. At 1 us it stopped with "timestep too small, trouble
+with node vrect" in one to three of six runs, where the reset block trips on the slow edge of `ready`
+or `over`, and at 0.5 us in one of six (tt, 1.2 V range, at 7.21 ms). Two inverters after the clear
+gate, to sharpen its edge, made it worse (five of six stopped at 1 us), so they were not kept. At
+0.4 us all six runs completed before and after the repair, at about 60 s of CPU each.
+
+The return first took 20 ns throughout, about 150 s of CPU a run; at 110 ns and at 50 ns it stopped
+at 15.3 us, as the slope detector tripped on the fall. It now takes 200 ns, with a pulse train of no
+amplitude that puts a time point every 20 ns from 15 to 21 us, about 35 s a run. On the repaired
+block the two ways agree within 0.08 points in five runs, and give 3.50% against 4.24% at slow_cold
+in the 1.2 V range.
