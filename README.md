@@ -44,43 +44,42 @@ cap_cmim capacitors.
 
 ## Results
 
-Every figure below comes from the CI run of commit 3525c59: `bash .ci/run` in a fresh clone, with an
+Every figure below comes from the CI run of commit 5c402f9: `bash .ci/run` in a fresh clone, with an
 empty HOME and nothing else running on the 8-core machine. It ended SIGNOFF OPEN, with every failing
-row on the list in `signoff/pending`, and took 31 minutes 27 seconds of wall time and 10,852 s of CPU
-(user and system, measured by `/usr/bin/time -v`). The power-up from RF-on, a single run of 9.5
+row on the list in `signoff/pending`, and took 28 minutes 29 seconds of wall time and 10,753 s of CPU
+(user and system, measured by `/usr/bin/time -v`). The power-up from RF-on, a single run of 7.3
 minutes, ends the run on one core. bh_cstore, bh_div, bh_ota and bh_pass are simulated from their
 extracted layouts, and bh_rect, bh_vref, bh_cout and bh_por from their schematics, so the rows that
 name the extracted core are judged with the rectifier on its schematic. Every bench that loads vout
 puts 10 pF on it beside bh_cout, the ripple and efficiency runs included. Each corner column spans the
 row's conditions there, and the mismatch column spans the samples at tt. The table is printed by
-`python3 doc/results.py` from that run's report.json and values.csv, and a row with an error there
-shows no figures.
+`python3 doc/results.py` from that run's report.json and values.csv.
 
 | row | limit | tt | slow_cold | fast_hot | mismatch at tt | status |
 |---|---|---|---|---|---|---|
-| function_typical | 1.08 to 1.32 V | 1.198 |  |  |  | pass |
-| function_corners | 1.08 to 1.32 V | 1.198 | 1.215 | 1.177 |  | pass |
-| function_drift | at most 10 mV | 0.34 | 0.03 | 0.092 |  | pass |
-| vout_12 | 1.152 to 1.248 V | 1.198 to 1.201 | 1.193 to 1.197 | 1.205 to 1.21 |  | pass |
-| vout_12_mismatch | 1.152 to 1.248 V |  |  |  | 1.188 to 1.206 (20 runs) | pass |
-| vout_10 | 0.96 to 1.04 V | 0.9949 | 0.9875 | 1.002 |  | pass |
-| vout_10_mismatch | 0.96 to 1.04 V |  |  |  |  | error |
-| drift_12 | at most 10 mV | 0.058 to 0.34 | 0.057 to 0.079 | 0.083 to 0.092 |  | pass |
-| drift_12_mismatch | at most 10 mV |  |  |  | 0.022 to 0.678 (20 runs) | pass |
-| drift_10 | at most 10 mV | 0.047 | 0.106 | 0.053 |  | pass |
-| drift_10_mismatch | at most 10 mV |  |  |  |  | error |
-| ripple | at most 10 mV | 0.1554 | 0.1143 | 0.1862 |  | pass |
-| ripple_mismatch | at most 10 mV |  |  |  | 0.1388 to 0.171 (10 runs) | pass |
-| efficiency | at least 15 % | 21.53 | 24.7 | 18.6 |  | pass |
-| efficiency_mismatch | at least 15 % |  |  |  | 21.2 to 21.77 (10 runs) | pass |
-| phase_margin | at least 50 deg | 64.7 to 84.19 | 67.65 to 87.55 | 63.66 to 81.48 |  | pass |
-| phase_margin_mismatch | at least 50 deg |  |  |  | 63.72 to 85.14 (40 runs) | pass |
-| reset_release | at most 10 % | 1.926 to 2.39 | 0.4976 to 1.611 | 2.171 to 2.509 |  | pass |
-| reset_release_mismatch | at most 10 % |  |  |  | 1.251 to 3.697 (20 runs) | pass |
-| reference_startup | at most 5 us | 3.005 to 3.04 | 4.03 to 4.61 | 2.37 to 2.395 |  | pass |
-| reference_startup_mismatch | at most 5 us |  |  |  | 2.965 to 3.18 (20 runs) | pass |
-| iq | at most 8 uA | 6.958 to 6.965 |  |  |  | pass |
-| iq_mismatch | at most 8 uA |  |  |  | 6.514 to 7.324 (20 runs) | pass |
+| function_typical | 1.08 to 1.32 V | 1.197 |  |  |  | pass |
+| function_corners | 1.08 to 1.32 V | 1.197 | 1.215 | 1.178 |  | pass |
+| function_drift | at most 10 mV | 0.097 | 0.031 | 0.172 |  | pass |
+| vout_12 | 1.152 to 1.248 V | 1.197 to 1.2 | 1.192 to 1.197 | 1.206 to 1.209 |  | pass |
+| vout_12_mismatch | 1.152 to 1.248 V |  |  |  | 1.188 to 1.204 (20 runs) | pass |
+| vout_10 | 0.96 to 1.04 V | 0.9955 | 0.9872 | 1.002 |  | pass |
+| vout_10_mismatch | 0.96 to 1.04 V |  |  |  | 0.9852 to 0.9991 (10 runs) | pass |
+| drift_12 | at most 10 mV | 0.044 to 0.097 | 0.006 to 0.132 | 0.072 to 0.118 |  | pass |
+| drift_12_mismatch | at most 10 mV |  |  |  | 0.001 to 0.598 (20 runs) | pass |
+| drift_10 | at most 10 mV | 0.153 | 0.033 | 0.004 |  | pass |
+| drift_10_mismatch | at most 10 mV |  |  |  | 0.022 to 0.18 (10 runs) | pass |
+| ripple | at most 10 mV | 0.1446 | 0.1188 | 0.1767 |  | pass |
+| ripple_mismatch | at most 10 mV |  |  |  | 0.145 to 0.1654 (10 runs) | pass |
+| efficiency | at least 15 % | 21.43 | 24.69 | 18.53 |  | pass |
+| efficiency_mismatch | at least 15 % |  |  |  | 21.17 to 21.76 (10 runs) | pass |
+| phase_margin | at least 50 deg | 64.71 to 84.2 | 67.66 to 87.56 | 63.65 to 81.48 |  | pass |
+| phase_margin_mismatch | at least 50 deg |  |  |  | 63.74 to 85.14 (40 runs) | pass |
+| reset_release | at most 10 % | 2.058 to 2.403 | 0.5011 to 1.613 | 2.218 to 2.457 |  | pass |
+| reset_release_mismatch | at most 10 % |  |  |  | 1.359 to 3.786 (20 runs) | pass |
+| reference_startup | at most 5 us | 3.14 to 3.245 | 3.985 to 4.26 | 2.385 to 2.4 |  | pass |
+| reference_startup_mismatch | at most 5 us |  |  |  | 3.12 to 3.285 (20 runs) | pass |
+| iq | at most 8 uA | 7.167 to 7.174 |  |  |  | pass |
+| iq_mismatch | at most 8 uA |  |  |  | 6.721 to 7.533 (20 runs) | pass |
 | model_agreement | at most 15 mV |  |  |  |  | fail |
 | model_settle | at most 5 us |  |  |  |  | fail |
 | model_release | at most 5 us |  |  |  |  | fail |
@@ -88,36 +87,31 @@ shows no figures.
 | logic_reset | at most 0 |  |  |  |  | fail |
 | logic_slack | at least 0 ns |  |  |  |  | fail |
 | logic_routed | at most 0 |  |  |  |  | fail |
-| untrimmed_error | at most 5 % | 0.1949 | 1.235 | 1.944 |  | not run, stretch |
-| untrimmed_error_mismatch | at most 5 % |  |  |  | 0.2177 to 3.519 (10 runs) | not run, stretch |
-| efficiency_typical | at least 22 % | 21.53 |  |  |  | not run, stretch |
-| startup_settle | at most 5 us | 3.025 to 3.06 | 3.98 to 4.705 | 2.225 to 2.265 |  | pass |
-| startup_overshoot | at most 5 % | 0.000566 to 0.001239 | 0.006566 to 0.01104 | 10.97 to 11.29 |  | fail |
-| reset_release_no_load | at most 10 % | 0.4769 to 1.302 | 1.445 to 1.84 | 1.639 to 2.117 |  | pass |
-| reset_slow_ramp | at most 10 % | 2.371 to 2.856 | 0.03901 to 2.314 | 2.887 to 2.903 |  | pass |
-| reset_fade | at most 10 % | 5.951 to 7.982 | 4.589 to 6.93 | 3.825 to 8.409 |  | pass |
-| no_load_output | at most 10 % | 0.1168 to 0.1918 | 3.193 to 3.259 | 1.16 to 1.255 |  | pass |
-| loop_balance | at most 10 mV | 0.6003 to 0.6047 | 0.5809 to 0.5857 | 0.8805 to 0.8847 |  | pass |
-| regulation_still | at most 5 mV | 0.02328 to 0.0383 | 0.02124 to 0.8582 | 0.01823 to 0.02222 |  | pass |
-| step_ringing | at most 1 | 0 | 0 | 1 |  | pass |
-| step_settle | at most 20 us | 7.72 to 8.065 | 9.865 to 10.37 | 9.415 to 10.51 |  | pass |
-| step_no_reset | at most 0 us | 5.69 to 12.63 | 11.03 to 24.54 | 2.815 to 6.52 |  | fail |
+| untrimmed_error | at most 5 % | 0.2573 | 1.216 | 1.873 |  | not run, stretch |
+| untrimmed_error_mismatch | at most 5 % |  |  |  | 0.2248 to 3.507 (10 runs) | not run, stretch |
+| efficiency_typical | at least 22 % | 21.43 |  |  |  | not run, stretch |
+| startup_settle | at most 5 us | 3.085 to 3.22 | 4.055 to 4.88 | 2.205 to 2.265 |  | pass |
+| startup_overshoot | at most 5 % | 0.0005893 to 0.001282 | 0.006593 to 0.0113 | 9.26 to 9.769 |  | fail |
+| reset_release_no_load | at most 10 % | 0.6497 to 1.526 | 1.391 to 1.801 | 0.863 to 1.318 |  | pass |
+| reset_slow_ramp | at most 10 % | 2.36 to 2.88 | 0.04227 to 2.317 | 2.915 to 2.921 |  | pass |
+| reset_fade | at most 10 % | 7.985 to 8.996 | 4.572 to 9.018 | 7.066 to 8.406 |  | pass |
+| no_load_output | at most 10 % | 0.1166 to 0.1915 | 3.193 to 3.258 | 1.16 to 1.255 |  | pass |
+| loop_balance | at most 10 mV | 0.6002 to 0.6048 | 0.5818 to 0.5859 | 0.8804 to 0.8846 |  | pass |
+| regulation_still | at most 5 mV | 0.02321 to 0.03847 | 0.0218 to 0.8626 | 0.01822 to 0.02227 |  | pass |
+| step_ringing | at most 1 | 0 | 0 | 0 to 1 |  | pass |
+| step_settle | at most 20 us | 7.715 to 8.055 | 9.86 to 10.36 | 6.14 to 10.3 |  | pass |
+| step_no_reset | at most 0 us | 5.685 to 12.58 | 11.02 to 24.48 | 2.81 to 6.415 |  | fail |
 | powerup_no_reset | at most 0 | 1 |  |  |  | fail |
-| reset_carrier_loss | at most 10 % | 1.171 to 3.813 | 1.054 to 6.847 | 1.56 to 3.795 |  | pass |
-| reset_carrier_return | at most 10 % | 1.414 to 3.537 | 1.451 to 6.602 | 1.785 to 3.464 |  | pass |
-| reset_ramp_100us | at most 10 % | 3.935 to 4.749 | 0.05492 to 4.083 | 4.036 to 4.919 |  | pass |
-| reset_ramp_1ms | at most 10 % | 2.907 to 5.925 | 2.93 to 3.649 | 0.9437 to 6.333 |  | pass |
+| reset_carrier_loss | at most 10 % | 1.152 to 3.55 | 1.05 to 6.865 | 1.551 to 3.473 |  | pass |
+| reset_carrier_return | at most 10 % | 1.406 to 3.279 | 1.398 to 6.619 | 1.774 to 3.152 |  | pass |
+| reset_ramp_100us | at most 10 % | 3.917 to 4.749 | 0.05632 to 4.071 | 3.986 to 4.919 |  | pass |
+| reset_ramp_1ms | at most 10 % | 5.945 to 7.213 | 2.903 to 7.114 | 5.495 to 6.338 |  | pass |
+| reset_ramp_10ms | at most 10 % | 6.586 to 7.786 | 3.619 to 7.89 | 5.837 to 6.937 |  | pass |
+| reset_slow_return | at most 10 % | 6.106 to 7.379 | 3.499 to 7.399 | 5.582 to 6.458 |  | pass |
 
 | trim code | tt | slow_cold | fast_hot | mismatch at tt |
 |---|---|---|---|---|
 | regulation runs | 8 | 5 | 10 | 5, 6, 7, 8, 9, 10 |
-
-Figures of the rows marked error, read from the same run's logs. Mismatch sample 4 at tt holds reset
-at its RF point at 3.6 Vpp in the 1.0 V range, because its headroom detector trips above the vrect
-that point leaves (doc/notes/reset-headroom-detector.md). The other nine samples give:
-
-- vout_10_mismatch: 0.9855 to 0.9994 V, trim codes 5 to 10.
-- drift_10_mismatch: 0.021 to 0.514 mV.
 
 vout_10 is read at an RF point that starts with rst_n released, so it says nothing of the release.
 From RF-on at 3.6 Vpp in the 1.0 V range with 20 uA and the drawn rectifier, reset is released at
@@ -125,16 +119,16 @@ From RF-on at 3.6 Vpp in the 1.0 V range with 20 uA and the drawn rectifier, res
 (`make powerup-drawn` outside CI, doc/powerup_drawn.rst).
 
 The project adds rows of its own, from the cases of the design review: start-up settling and
-overshoot, reset on slow ramps, fades, carrier loss, linear ramps of 100 us, 1 ms and 10 ms and a slow
-return from 0.5 V over 1 ms, load steps, the output and loop balance at no load, the stillness of the output from a stiff supply, and the
-power-up from RF-on with the tag's load switched on by the release. They are the rows after
-efficiency_typical above. The startup bench feeds vrect through 2 kOhm onto the storage capacitor and
-ramps it in 2 us, so startup_settle and startup_overshoot are figures of that source, not of the
-output from RF-on, which overshoots by a few percent (4.4% at tt in the power-up run of
-doc/notes/reset-tag-load.md, where reset was released at that level). step_no_reset covers the
-steps from 20 to 40 uA behind 34 kOhm and from 0 to 40 uA behind 7 kOhm, each up and down. The tag's
-own load still asserts reset: rst_n falls again after its first release from RF-on
-(powerup_no_reset, tt alone) and after every step up, so both rows are open
+overshoot, reset on slow ramps, fades, carrier loss, linear ramps of 100 us, 1 ms and 10 ms and a
+slow return from 0.5 V over 1 ms, load steps, the output and loop balance at no load, the stillness
+of the output from a stiff supply, and the power-up from RF-on with the tag's load switched on by
+the release. They are the rows after efficiency_typical above. The startup bench feeds vrect through
+2 kOhm onto the storage capacitor and ramps it in 2 us, so startup_settle and startup_overshoot are
+figures of that source, not of the output from RF-on, which overshoots by a few percent (4.4% at tt
+in the power-up run of doc/notes/reset-tag-load.md, where reset was released at that level).
+step_no_reset covers the steps from 20 to 40 uA behind 34 kOhm and from 0 to 40 uA behind 7 kOhm,
+each up and down. The tag's own load still asserts reset: rst_n falls again after its first release
+from RF-on (powerup_no_reset, tt alone) and after every step up, so both rows are open
 (doc/notes/reset-tag-load.md).
 
 Other figures:

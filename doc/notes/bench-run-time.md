@@ -154,3 +154,12 @@ six fades of the startup bench 672 s, at a 5 ns step over 230 us.
 
 We also tried trtol 20 on the RF steady-state point. It moved efficiency at tt by 0.2 points and
 ripple by 10%, so the steady-state runs keep the sign-off's time-step control.
+
+## Slow rises
+
+The rows reset_ramp_10ms and reset_slow_return add six ramps of 10 ms at a 0.4 us step and six
+returns of 1.1 ms at 200 ns with a time point every 20 ns through the fall
+(doc/notes/reset-slow-return.md), about 60 s and 35 s of CPU a run in scratch runs. The CI run of
+commit 5c402f9, with them, took 10,753 s of CPU and 28 minutes 29 seconds of wall time, against
+10,852 s and 31 minutes 27 seconds for the run of commit 3525c59; the power-up from RF-on, which
+ends the run, took 7.3 minutes in place of 9.5.
