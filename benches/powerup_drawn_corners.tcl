@@ -78,8 +78,9 @@ set report [list \
     "drawn from the start and 20 fF on rst_n. The drive (emf_set_v) is the one that the RF steady-state" \
     "point of the same circuit finds for 3.6 Vpp at the pins (vin_pp_point). A run stops 1 us after" \
     "rst_n first rises through 0.6 V, or at 30 us. The lines below are what each run printed, with any" \
-    "failure it reported, and whether rst_n was released and vout within 4% of 1.0 V at its end. No row" \
-    "of the sign-off judges these runs."]
+    "failure it reported, and whether rst_n was released and vout within 4% of 1.0 V at its end. The" \
+    "other cells are those of the sign-off's netlist: bh_cstore, bh_div, bh_ota and bh_pass extracted," \
+    "bh_vref, bh_cout and bh_por from their schematics. No row of the sign-off judges these runs."]
 foreach {corner code} $codes {
     lappend report "" $corner [string repeat - [string length $corner]] "" \
         "[dict get $words $corner], trim code $code." "" "::" ""

@@ -114,9 +114,10 @@ row's conditions there, and the mismatch column spans the samples at tt. The tab
 | regulation runs | 8 | 5 | 10 | 5, 6, 7, 8, 9, 10 |
 
 vout_10 is read at an RF point that starts with rst_n released, so it says nothing of the release.
-From RF-on at 3.6 Vpp in the 1.0 V range with 20 uA and the drawn rectifier, reset is released at
-11.8 us at slow_cold, 5.1 us at tt and 2.8 us at fast_hot, with vout within 4% of 1.0 V
-(`make powerup-drawn` outside CI, doc/powerup_drawn.rst).
+From RF-on at 3.6 Vpp in the 1.0 V range with 20 uA, reset is released at 11.8 us at slow_cold,
+5.1 us at tt and 2.8 us at fast_hot, with vout within 4% of 1.0 V. These figures come from a run of
+`make powerup-drawn` outside CI on the circuit of commit 5c402f9 (doc/powerup_drawn.rst), with bh_rect
+from its extracted layout and wells and the other cells as in the table above.
 
 The project adds rows of its own, from the cases of the design review: start-up settling and
 overshoot, reset on slow ramps, fades, carrier loss, linear ramps of 100 us, 1 ms and 10 ms and a

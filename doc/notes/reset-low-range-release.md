@@ -39,9 +39,9 @@ At slow_cold the output is in its window at 30 us, but rst_n is low.
 
 The headroom detector (M12 with R1 to R5 and the sink M13 and M14, M15 against the stack M16 to M19)
 read ready on a slow rise at 0.989 V of vrect at slow_cold, 0.970 V at tt and 0.988 V at fast_hot (10
-ms ramp of vrect on bh_reg at no load, in a scratch deck). The drawn rectifier leaves 0.978 V at
-slow_cold at 3.6 Vpp and 20 uA, and the regulator's inrush first pulls vrect to about 0.83 V, so
-`ready` starts from zero and then stays below its threshold. Mismatch sample 4 at tt, which holds
+ms ramp of vrect on bh_reg at no load, in a scratch deck). The drawn rectifier leaves 0.975 V at
+slow_cold at 3.6 Vpp and 20 uA (vrect at 30 us in the run above), so `ready` stays below its
+threshold. Mismatch sample 4 at tt, which holds
 reset at its RF point in the regulation bench (vout_10_mismatch), is the same detector with its
 threshold at 1.075 V.
 
@@ -72,7 +72,8 @@ with vout within 4% of 1.0 V 1 us after the release:
 | tt | 8 | 5.09 us | 0.9826 V | 1.016 V |
 | fast_hot | 10 | 2.82 us | 1.0044 V | 1.052 V |
 
-At slow_cold vout is still rising 1 us after the release, 0.8 mV above the bottom of its window.
+At slow_cold vout is 0.8 mV above the bottom of its window 1 us after the release; the bench stops
+there and does not show the value it settles to.
 Mismatch sample 4 at tt now trims to code 7 and regulates at 0.9932 V with reset released
 (doc/notes/reset-headroom-detector.md). The startup rows, the loop, quiescent and step benches and the
 RF points of the 1.0 V range at 3.6 Vpp hold at each corner where they held (`signoff sim

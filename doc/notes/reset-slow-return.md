@@ -49,8 +49,8 @@ reference is up. Its pull-up draws 0.21 uA at 1.7 V at tt.
 
 ## Results
 
-From `signoff sim signoff/binharv.toml startup --corner tt,slow_cold,fast_hot --samples 0 --at profile=6,7` on the
-repaired block (schematic of bh_vref, bh_cout and bh_por):
+From `signoff sim signoff/binharv.toml startup --corner tt,slow_cold,fast_hot --samples 0 --at
+profile=6,7` on the repaired block (schematic of bh_vref, bh_cout and bh_por):
 
 | corner | reset_ramp_10ms, 1.0 V range | 1.2 V range | reset_slow_return, 1.0 V range | 1.2 V range |
 |---|---|---|---|---|
